@@ -1,0 +1,40 @@
+PDK_ROOT ?= /opt/pdk
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+PYTHON ?= python3
+CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build test check signoff pending timing clean
+
+all: build
+	signoff sim signoff/dsm.toml modulator --corner $(CORNER)
+
+build: build/dsm_seq.spice
+
+build/dsm_seq.json: rtl/dsm_seq.sv scripts/synth.tcl
+	mkdir -p build
+	LIBERTY=$(LIBERTY) OUT=build TMPDIR=/tmp yosys -q -l build/synth.log -c scripts/synth.tcl
+
+build/dsm_seq.spice: build/dsm_seq.json scripts/netlist.py signoff/dsm.toml
+	$(PYTHON) scripts/netlist.py build/dsm_seq.json $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
+		--bench-cells signoff/dsm.toml modulator timing dsm_dc
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+check: build test signoff pending
+
+timing: build
+	signoff sim signoff/dsm.toml timing --corner tt
+	signoff sim signoff/dsm.toml timing --corner ss_cold
+
+clean:
+	rm -rf build

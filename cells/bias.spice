@@ -1,0 +1,27 @@
+.subckt bias VDDA VSS pda pdab ib1 ib2
+
+* beta multiplier
+M1 n1 n1 VSS VSS sg13_hv_nmos w=5u l=4u ; 2.5 ua unit, long for matching and low output-drain sensitivity
+M2 p n1 rs VSS sg13_hv_nmos w=20u l=4u ng=4 ; four units, k = 4
+X1 rs VSS VSS rppd w=0.5u l=80u ; about 42 kohm, sets gm of the unit to 1/r
+M3 n1 p VDDA VDDA sg13_hv_pmos w=4u l=4u ; 1:1 mirror, vsg about 1.1 v
+M4 p p VDDA VDDA sg13_hv_pmos w=4u l=4u
+
+* outputs
+M5 ib1 n1 VSS VSS sg13_hv_nmos w=20u l=4u ng=4 ; four units, 10 ua
+M6 ib2 n1 VSS VSS sg13_hv_nmos w=10u l=4u ng=2 ; two units, 5 ua
+
+* start-up
+* s rises through the weak m9 while the core is off and turns on the injector m7. once the core runs,
+* m10 holds s near ground and only the 0.1 to 0.4 ua of m9 flows.
+M7 p s x VSS sg13_hv_nmos w=0.45u l=4u ; injector, long to hold its pull on p to 5 to 20 ua
+M8 x pdab VSS VSS sg13_hv_nmos w=0.45u l=1u ; opens the injector path in power-down
+M9 s pda VDDA VDDA sg13_hv_pmos w=0.45u l=200u ; weak pull-up, off in power-down
+M10 s n1 VSS VSS sg13_hv_nmos w=5u l=4u ; one unit, outruns m9 about ten times
+
+* power-down clamps
+M11 s pda VSS VSS sg13_hv_nmos w=0.45u l=1u ; holds s at its started level
+M12 p pdab VDDA VDDA sg13_hv_pmos w=0.45u l=1u
+M13 n1 pda VSS VSS sg13_hv_nmos w=0.45u l=1u
+
+.ends bias

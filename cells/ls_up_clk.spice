@@ -1,0 +1,23 @@
+.subckt ls_up_clk VDDD VDDA VSS in out outb
+* input inverter
+M1 inb in VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; drives one 4 um gate
+M2 inb in VDDD VDDD sg13_lv_pmos w=1u l=0.13u ; twice the nmos for equal edges
+
+* cross-coupled core
+M3 na in VSS VSS sg13_hv_nmos w=4u l=0.45u ; only VDDD on the gate, so wide against the pmos load
+M4 nb inb VSS VSS sg13_hv_nmos w=4u l=0.45u ; as M3
+M5 na nb VDDA VDDA sg13_hv_pmos w=0.6u l=2u ; long, so 1.08 V on M4 still wins at 3.6 V
+M6 nb na VDDA VDDA sg13_hv_pmos w=0.6u l=2u ; as M5
+
+* default state with VDDD missing
+* The pull-up acts on na, so a missing VDDD reads as a low clock. It conducts only while in is high.
+M7 na VSS nw VDDA sg13_hv_pmos w=0.3u l=10u ; weak, about 2 uA while in is high
+M8 nw VSS VDDA VDDA sg13_hv_pmos w=0.3u l=10u ; second half of the long pull-up
+XC1 VDDA na cap_cmim w=2.6u l=2.6u ; 10 fF lifts na with a fast VDDA ramp against the output load
+
+* outputs, read from na only
+M9 out na VSS VSS sg13_hv_nmos w=1u l=0.45u ; clkgen input and route in well under 1 ns
+M10 out na VDDA VDDA sg13_hv_pmos w=2u l=0.45u ; twice the nmos for equal edges
+M11 outb out VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; outb carries route only
+M12 outb out VDDA VDDA sg13_hv_pmos w=1u l=0.45u ; twice the nmos
+.ends ls_up_clk

@@ -1,0 +1,105 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and its fix. Figures name the run that showed them.
+
+OTA1 phase margin at ff_cold
+----------------------------
+
+With plain Miller compensation (Cc from the first-stage output straight to the output) ota1_ac read
+54.3 degrees at ff_cold (``signoff sim signoff/dsm.toml ota1_ac --corner ff_cold``), under the 55 degree limit.
+GBW rises 1.32 times from tt to ff_cold while p2 rises only 1.12 times, so p2/GBW falls to about 2.0 and the
+right-half-plane zero takes the rest. An 800 ohm rppd in series with Cc (about twice 1/gm6) moves the zero into
+the left half-plane near 300 MHz and gives 62.8 degrees at ff_cold. The plan had no nulling resistor.
+
+OTA1 current over its budget
+----------------------------
+
+The first cut drew 227 uA against the 220 uA budget, because the 10 uA of the ib branch and the 5 uA NMOS
+reference branch add to I5 and I6. M7 was cut to 32 reference units, so I6 is about 170 uA and gm6 about
+2.2 mS, below the plan's 2.36 mS. The margin at ff_cold is held by the nulling resistor above.
+
+OTA power-down leakage
+----------------------
+
+With ``out`` clamped to VSS in power-down, OTA1 leaked 39 nA at ff, 125 C, 3.6 V, mostly through the 400 um
+wide M6 across the full supply. The output is now clamped to VDDA through a PMOS, which leaves M6 with no
+drain-source voltage, and the leakage is 2.9 nA (hand transient of both OTAs and the bias cell with pda high).
+
+Comparator hysteresis from the SR latch
+---------------------------------------
+
+The first comparator read 68 mV of offset at tt. The StrongARM outputs drove the NAND SR latch directly, so each
+output saw a gate load that depended on the state the latch held, which acts as hysteresis. Inverters now buffer
+the latch outputs into a NOR SR latch, and the offset fell to 0.1 mV with equal 100 ohm sources.
+
+Comparator kickback through the input source
+--------------------------------------------
+
+With a fast latch (tail 4/0.45 um, pair 8/1 um) the decision fell within about 1 ns of the clock edge, inside
+the kickback dip on the 1 kOhm input source, and comp_offset read 45 mV. A weak tail (0.45/4 um) and a 4/2 um
+pair of the same area but half the overlap capacitance brought it to 1.6 mV at tt
+(``signoff sim signoff/dsm.toml comp_offset --corner tt --samples 0``).
+
+Comparator offset bench took the power-up state as a decision
+-------------------------------------------------------------
+
+comp_offset first printed ``failed``. The SR latch powers up at a metastable point (d and db both near 1.47 V)
+and the first clock edge was taken as a decision. The search now starts after two decisions.
+
+Clock generator operating point at ff_cold
+------------------------------------------
+
+The operating point of clkgen failed at ff_cold. Nodes between two off devices in the NOR and NAND stacks, and a
+clocked latch of stacked NMOS, see only femtoamperes of leakage at -40 C, and gmin stepping, source stepping and
+the transient fallback all failed. The latch became a transmission-gate latch, and the clkgen benches set the
+clock-low state with ``.nodeset``.
+
+Reference select changing at the end of phase 2
+-----------------------------------------------
+
+Without a latch on the decision, d changing 5 ns after the rising edge of clka reached the select gates before
+p2d had fallen, at every corner, and flipped selp or seln at the end of phase 2. A transmission-gate latch now
+holds d while the delayed phase 1 is high and through phase 2.
+
+Non-overlap gap set by the select
+---------------------------------
+
+selp fell 0.37 ns after p2d, and the gap at ff_cold was 2.98 ns. A wider select NAND pull-up and inverter give
+3.24 ns (``signoff sim signoff/dsm.toml clkgen_timing --corner ff_cold``).
+
+Duty-cycle error of the clock level shifter
+-------------------------------------------
+
+ls_up_clk with 0.3/2 um core PMOS had 0.58 % duty-cycle error at tt, which cost dead time. 0.6/2 um cut it to
+0.38 % and the ss_hot dead time from 15.6 ns to 14.0 ns, while the shifter still flips at VDDD 0.85 V.
+
+Level shifter default state
+---------------------------
+
+The plan set the default state of ls_up with a weak always-on pull-down. With VDDD missing, the wrong core state
+holds its high node with a fully-on PMOS, so a weak pull-down cannot flip it. The default is now set by a weak
+pull-up (two 0.3/10 um PMOS, gates at VSS) on the node that is low in the default state, with 10 fF from VDDA to
+that node for fast ramps. It draws 1.5 to 2.2 uA only while its shifter is out of the default state, which never
+happens in power-down or with VDDD missing. ls_up defaults to in = 1 (power-down and reset) and ls_up_clk to
+in = 0 (clock low), so the two are separate cells.
+
+Counter hold race on the slow clock edge
+----------------------------------------
+
+In the first transistor run of the sequencer gate netlist, the reset counter went from 15 to 4 instead of 16 and
+READY never rose, although the same netlist counted correctly in Icarus. CLK reached every flip-flop straight from
+the pin with the bench's 1 ns edge through 100 ohm. The flip-flops that count first changed their outputs, and
+the new count reached the next stage's D input while that flip-flop's slow internal clock still held its master
+latch open, so it took the new value (a hold violation). One sg13g2_buf_4 now drives every flip-flop and the clock
+gate, as the root of a clock tree would, and the counter reaches READY on the 32nd edge.
+
+Tie cell stops the transient
+----------------------------
+
+Whole-macro runs with reltol=1e-3 stopped with "timestep too small" at rising CLK edges, naming the node clk, and
+the sequencer alone did the same at its sixth edge (gear, reltol=1e-3). The sg13g2_tiehi cell that fed the first
+synchroniser stage holds its inner nodes only through diode-connected and off devices, which leaves them nearly
+floating, and Newton iteration at the clock edge failed to converge on them. The first stage now takes the
+inverted PD, which is high wherever the stage is out of reset, so synthesis needs no tie cell, and the
+sequencer alone runs 20 us without a stop under the same options.

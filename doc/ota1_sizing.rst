@@ -1,0 +1,148 @@
+OTA1 sizing
+===========
+
+OTA1 is the amplifier of the first integrator. It is a two-stage Miller amplifier with an NMOS input pair
+(M1, M2), a PMOS mirror load (M3, M4), a PMOS common-source second stage (M6) and NMOS current sinks (M5, M7).
+The bias cell sinks 10 uA out of ``ib`` through the diode-connected PMOS Mpb. Mpm mirrors half of it into the
+NMOS diode Mnb, which sets the tail (6 times, 30 uA) and the second-stage sink (32 times, about 170 uA).
+Cc (cap_cmim) closes the Miller loop through Rz (rppd), which moves the Miller zero into the left
+half-plane. OTA2 is the same circuit at half the widths, currents and Cc, with the same lengths and twice Rz.
+It drives 1 pF and takes 5 uA from the bias cell.
+
+======== ========= ===========================================================
+Port     Direction Function
+======== ========= ===========================================================
+VDDA     supply    3.0 V to 3.6 V
+VSS      supply    ground
+inp      input     non-inverting input, at VCM = 1.5 V
+inn      input     inverting input, at VCM = 1.5 V
+out      output    VCM +/- 0.6 V, held at VDDA in power-down
+ib       bias      10 uA sunk by the bias cell (OTA2: 5 uA)
+pda      input     power-down, VDDA level, active high
+pdab     input     complement of pda
+======== ========= ===========================================================
+
+In power-down, Mpdib ties ``ib`` to VDDA, Mpdnb ties the NMOS bias to VSS, Mpdo1 turns M6 off and Mpdout holds
+``out`` at VDDA, so every branch carries leakage only. The output rests at VDDA rather than VSS because the wide
+M6 would otherwise leak across 3.6 V. In a 20 us transient of both amplifiers and the bias cell with pda high, at ff, 125 C and 3.6 V, this brings
+OTA1 from about 39 nA to about 3 nA.
+
+Device parameters
+-----------------
+
+The square-law parameters below come from ``benches/device_params.sp`` (W = 10 um), run with ngspice behind
+the signoff model header of the tt corner (mos_tt, 27 C). K' and Vth are fitted through the drain currents at
+two gate voltages (NMOS 1.0 V and 1.2 V, PMOS 1.1 V and 1.3 V) at a drain-source voltage of 1.5 V. Lambda is
+taken from the change of current between 1.5 V and 2.5 V.
+
+================ ====== ========== =============== ==============
+Device           L (um) Vth (V)    K' (uA/V^2)     lambda (1/V)
+================ ====== ========== =============== ==============
+sg13_hv_nmos     1      0.629      106             0.033
+sg13_hv_nmos     2      0.612      102             0.015
+sg13_hv_pmos     0.5    0.601      29.8            0.020
+sg13_hv_pmos     1      0.626      28.1            0.0059
+sg13_hv_pmos     2      0.638      26.8            0.0031
+================ ====== ========== =============== ==============
+
+These fits describe strong inversion. The input pair and M6 run in moderate inversion, where gm per unit
+current is higher and the output conductance per unit current is several times higher than lambda suggests.
+
+Hand sizing
+-----------
+
+The procedure is that of Allen and Holberg (CMOS Analog Circuit Design, 3rd ed., section 6.3), with CL = 3 pF,
+a slew rate of 20 V/us and GBW = 25 MHz at tt. The input range limits are taken at VDDA = 3.0 V with the
+inputs between 1.3 V and 2.0 V, abs(VTP) at most 0.7 V and VTN at least 0.6 V. Chosen values differ from the hand values where the reason is given.
+
+==== ============================================================ ============== ==================================
+Step Equation                                                     Hand value     Chosen
+==== ============================================================ ============== ==================================
+Cc   Cc >= 0.22 CL                                                0.66 pF        1.5 pF, for the margin at ff_cold
+I5   I5 = SR Cc                                                   30 uA          30 uA (6 times the 5 uA reference)
+M3   (W/L)3 = I5 / (K'p (VDD - Vin,max - abs(VTP) + VTN)^2)       1.3            30/1, which brings Vsg4 close to
+                                                                                 Vsg6 while the mirror pole stays
+                                                                                 near 120 MHz
+M1   gm1 = 2 pi GBW Cc, (W/L)1 = gm1^2 / (K'n I5)                 236 uS, 17.5   50/1, W L = 50 um2 for flicker
+                                                                                 noise
+M5   VDS5 = Vin,min - sqrt(I5 / beta1) - VTN1,max,                0.38 V, 4.2    24/2, the reference unit 4/2
+     (W/L)5 = 2 I5 / (K'n VDS5^2)                                                repeated six times
+M6   gm6 >= 10 gm1, (W/L)6 = (W/L)4 gm6 / gm4                     2.36 mS, 445   400/0.5, half the gate area of
+                                                                                 L = 1 um at the same gm
+I6   I6 = gm6^2 / (2 K'p (W/L)6)                                  223 uA         170 uA, held by the 220 uA budget
+M7   (W/L)7 = (W/L)5 I6 / I5                                      68             128/2, 32 reference units
+Rz   Rz > 1/gm6                                                   450 ohm        800 ohm (rppd 2/5.9)
+==== ============================================================ ============== ==================================
+
+VTN1,max is 0.85 V, which includes the body effect of the pair at ss_cold with its source near 0.6 V. The
+mirror from ``ib`` uses L = 2 um (Mpb 28/2, Mpm 14/2), as do all NMOS sinks. The hand gain
+2 gm2 gm6 / (I5 (lambda2 + lambda4) I6 (lambda6 + lambda7)) is about 104 dB with the strong-inversion lambda.
+At the operating point the input pair has gds/Id of 0.14 1/V against a lambda of 0.033 1/V, and the simulated
+gain is 85 dB.
+
+The output keeps its gain across the swing. With the amplifier in an inverting gain of one around VCM at
+ss_cold and 3.0 V, the open-loop gain is 83.8 dB at an output of 0.9 V and 84.7 dB at 2.1 V (hand run of a DC
+sweep through the ss_cold model header).
+
+The chosen M6 is wider than M4 requires for zero systematic offset. The first-stage output settles about
+0.11 V above the mirror node to match the current of M7, which leaves an offset near 1 mV at the input.
+
+Compensation at ff_cold
+-----------------------
+
+ff_cold sets the second stage (design review finding R5). The constant-gm bias and the bcs capacitors raise
+GBW there while p2, against the fixed 3 pF load, rises less. The table takes an operating-point run of the
+ota1_ac circuit through each corner's model header. C1 is the gate capacitance of M6 plus about 0.05 pF of M2
+and M4 drains, and C2 is CL plus about 0.3 pF of M6 and M7 drains.
+
+============================================================ ========== ==========
+Quantity                                                     tt         ff_cold
+============================================================ ========== ==========
+I5, I6                                                       31, 169 uA 31, 174 uA
+gm1                                                          276 uS     328 uS
+gm6                                                          2.22 mS    2.63 mS
+M6 gate capacitance                                          0.50 pF    0.54 pF
+C1                                                           0.55 pF    0.59 pF
+Cc (cap_typ, cap_bcs)                                        1.50 pF    1.35 pF
+GBW = gm1 / (2 pi Cc)                                        29.3 MHz   38.7 MHz
+p2 = gm6 Cc / (2 pi (C1 C2 + Cc (C1 + C2))), C2 = 3.3 pF     69.8 MHz   78.5 MHz
+p2 / GBW                                                     2.38       2.03
+Simulated unity-gain frequency                               25.4 MHz   32.9 MHz
+Simulated phase margin                                       66.0 deg   62.8 deg
+============================================================ ========== ==========
+
+GBW rises 1.32 times from tt to ff_cold and p2 only 1.12 times. With p2 near twice GBW, plain Miller
+compensation leaves too little margin. The ota1_ac deck at ff_cold on a copy of the cell with Cc connected
+directly to the first-stage output (no Rz) reads 52.9 degrees. Rz = 800 ohm, about twice 1/gm6, puts the zero
+near 300 MHz in the left half-plane and restores 62.8 degrees. The pole of Rz with C1 lies near 350 MHz.
+
+Results
+-------
+
+Each figure below was printed by ``signoff sim signoff/dsm.toml BENCH --corner CORNER -j 1`` from the project
+root on the cells in cells/. Both decks take their bias current from the bias cell, with the unused bias
+output loaded by a copy of the other amplifier's mirror diode.
+
+========= ========= ============= ============= =============
+Bench     Corner    gain_db       ugf_mhz       pm_deg
+========= ========= ============= ============= =============
+ota1_ac   tt        85.4          25.4          66.0
+ota1_ac   ss_hot    84.7          19.9          68.8
+ota1_ac   ss_cold   85.5          21.7          69.1
+ota1_ac   ff_cold   85.6          32.9          62.8
+ota2_ac   tt        85.4          25.6          70.8
+ota2_ac   ss_hot    84.6          20.1          73.1
+ota2_ac   ss_cold   85.4          21.6          73.4
+ota2_ac   ff_cold   85.6          33.1          68.0
+========= ========= ============= ============= =============
+
+``signoff sim signoff/dsm.toml ota1_offset --corner tt --samples 30 -j 1`` gives a mean offset of 0.97 mV and
+a sigma of 1.78 mV, so mean +/- 3 sigma spans -4.37 mV to 6.30 mV.
+
+References
+----------
+
+- P. E. Allen and D. R. Holberg, CMOS Analog Circuit Design, 3rd ed., section 6.3, Design of Two-Stage Op Amps,
+  and section 6.2 on Miller compensation with a nulling resistor.
+- Design and Analysis of a Two-Stage CMOS OTA, section 4.2.2, The RC Method, for the loop-closing measurement
+  with R = 10 MOhm and C = 10 uF.

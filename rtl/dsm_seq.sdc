@@ -1,0 +1,5 @@
+create_clock -name clk -period 390.625 [get_ports clk]
+set_input_delay -clock clk -max 100 [get_ports d_lv]
+set_input_delay -clock clk -min 5 [get_ports d_lv]
+set_false_path -from [get_ports pd]
+set_output_delay -clock clk 0 [get_ports {ready dout rsta_lv}]

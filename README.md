@@ -1,0 +1,71 @@
+# vineyard-sigma
+
+vineyard-sigma is a second-order, single-bit switched-capacitor delta-sigma modulator for the sensor channel of an
+industrial controller, built as a hard macro on IHP SG13G2. It is designed for 78 dB SNDR in a 10 kHz band at
+2.56 MHz and an oversampling ratio of 128, with a power-down pin and a defined wake-up, from -40 C to 125 C. The
+analog core runs from VDDA (3.0 V to 3.6 V) on sg13_hv devices, cap_cmim and rppd. A sequencer of sg13g2_stdcell
+cells runs from VDDD (1.08 V to 1.32 V) and reaches the core through hv level shifters.
+
+```
+             VDDD domain                  |            VDDA domain
+ CLK ---->+-----------+ clka_lv +-----------+ clka +--------+ p1 p1d p2 p2d, selp seln
+ PD  ---->|  dsm_seq  |-------->| ls_up_clk |----->| clkgen |------------> int1_sc, int2_sc, comp
+          |           | pda_lv  +-----------+      +--------+
+ READY <--|           |-------->| ls_up     |-----> pda ----> bias --ib1--> ota1, --ib2--> ota2
+ DOUT  <--|           | rsta_lv +-----------+
+          |           |-------->| ls_up     |-----> rst ----> reset switches of int1_sc and int2_sc
+          |           | d_lv    +-----------+
+          |           |<--------| ls_dn     |<----- d <-- comp <-- v2 <-- int2_sc+ota2 <-- v1 <-- int1_sc+ota1 <-- VIN
+          +-----------+         +-----------+
+```
+
+Two delaying integrators (a1 = 1/4 with Cs1 = 1 pF and Ci1 = 4 pF, a2 = 1/2 and a2 b2 = 1/4 with Cs2 = 0.5 pF,
+Cr2 = 0.25 pF and Ci2 = 1 pF) give the noise transfer function (1 - z^-1)^2. Each integrator samples on phase 1
+(CLK high) and integrates on phase 2. Both amplifiers are two-stage Miller OTAs sized by the Allen-Holberg
+procedure (doc/ota1_sizing.rst).
+
+## Results
+
+RESULTS_TABLE
+
+## Macro ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDDA, VDDD, VSS | supply | 3.0 to 3.6 V, 1.08 to 1.32 V, 0 V | analog supply, logic supply, common ground |
+| VIN | input | VCM +/- 0.75 V | signal, sampled on Cs1 |
+| VCM, VREFP, VREFN | input | 1.5 V, 2.25 V, 0.75 V | common mode and references |
+| CLK | input | VDDD logic | 2.56 MHz sample clock, phase 1 while high |
+| PD | input | VDDD logic | power-down, active high, asynchronous |
+| DOUT | output | VDDD logic | bitstream, changes on the falling edge of CLK, 0 while READY is low |
+| READY | output | VDDD logic | conversion valid, 32 rising CLK edges after PD falls (33 where PD falls just before an edge) |
+
+PD is the sequencer's only reset. It must be high before VDDD rises and stay high until both supplies are in
+range. The supplies may then come up in either order, because a missing VDDD reads in the core as power-down
+and reset. With PD high the core draws leakage only and the analog clock is stopped.
+
+## Use
+
+Two commands do all on a fresh machine with the tools below:
+
+    make          # synthesises the sequencer and runs the whole macro at tt, printing its figures
+    make check    # build, unit tests, signoff run on every configuration in signoff/, then the pending list
+
+The project needs ngspice 45 with the kit's OSDI models, Yosys with read_slang, GNU make, Python 3 with numpy
+and pytest, the IHP SG13G2 kit under `$PDK_ROOT` (sg13g2_stdcell and the ngspice models), and `signoff`, the
+project's sign-off tool. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+Rows of the specification that are not met or not built yet are listed in signoff/pending, which `make check`
+prints.
+
+## Sources
+
+| Folder | Contents |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit a block |
+| top/ | the analog core and the macro, with estimated wire loads |
+| rtl/ | the sequencer in SystemVerilog and its constraints |
+| scripts/ | synthesis and the generator of the sequencer's SPICE gate netlist |
+| benches/ | ngspice decks and the whole-macro bench driver |
+| measure/ | measurement code: loop gain, bitstream tone and DC, settling, worst case |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | sizing, design review, simulation time, power-up runs and design failures |
