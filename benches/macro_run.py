@@ -24,7 +24,10 @@ RESET_CLOCKS = 32
 SINE_CLOCKS = 256
 FILTER_CLOCKS = 30
 DC_CLOCKS = 128
-TMAX = 10e-9
+# ngspice stops now and then with "timestep too small" at a clock edge in the kit's compiled models. A dc run
+# is then made once more with a smaller TMAX, which takes another sequence of steps through the same circuit.
+# A modulator run is not, because a second run of 80 minutes would take CI past its limit.
+TMAX = (10e-9, 5e-9)
 OPTIONS = "reltol=2e-4"
 RAMP = 100e-9
 SAVED = ["v(clk)", "v(pd)", "v(dout)", "v(ready)", "v(vcm)", "v(xdut.xcore.ib1)", "v(xdut.xcore.v1)",
@@ -44,7 +47,7 @@ def sine(start):
     return f"sin({VCM} {HALF_SCALE} 10k {start:.12g})"
 
 
-def deck(header, netlist, stop, vin):
+def deck(header, netlist, stop, vin, tmax):
     half = PERIOD / 2
     return f"""* vineyard-sigma whole macro
 .include "{header}"
@@ -79,7 +82,7 @@ cready ready 0 20f
 
 .option {OPTIONS}
 .save {" ".join(SAVED)}
-.tran 1n {stop:.12g} 0 {TMAX:.12g} uic
+.tran 1n {stop:.12g} 0 {tmax:.12g} uic
 .control
 run
 wrdata macro.txt {" ".join(SAVED)}
@@ -88,20 +91,29 @@ wrdata macro.txt {" ".join(SAVED)}
 """
 
 
-def simulate(folder, text):
-    (folder / "macro.sp").write_text(text)
+def simulate(folder, header, netlist, stop, vin, limits=TMAX[:1]):
+    """Times, saved waves and CPU seconds of all attempts. Any failure but a step-size stop ends the run."""
     before = os.times()
-    done = subprocess.run(["ngspice", "-b", "macro.sp"], cwd=folder, capture_output=True, text=True)
+    for attempt, tmax in enumerate(limits, 1):
+        (folder / "macro.sp").write_text(deck(header, netlist, stop, vin, tmax))
+        (folder / "macro.txt").unlink(missing_ok=True)
+        done = subprocess.run(["ngspice", "-b", "macro.sp"], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / f"macro_{attempt}.log").write_text(log)
+        bad = [line for line in log.splitlines()
+               if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small|singular matrix", line)]
+        if done.returncode == 0 and not bad:
+            break
+        stopped = [line for line in bad if "timestep too small" in line.lower()]
+        if stopped and attempt < len(limits):
+            print(f"attempt {attempt} with TMAX {tmax:g} stopped at the step-size limit, see macro_{attempt}.log")
+        if not stopped or attempt == len(limits):
+            raise SystemExit(f"ngspice failed in {folder}: {(bad or ['exit code %d' % done.returncode])[0]}")
     after = os.times()
-    log = done.stdout + done.stderr
-    (folder / "macro.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small|singular matrix", line)]
-    if done.returncode != 0 or bad:
-        raise SystemExit(f"ngspice failed in {folder}: {(bad or ['exit code %d' % done.returncode])[0]}")
     table = read_columns(folder / "macro.txt", 2 * len(SAVED), minimum_rows=100)
     waves = {name: table[:, 2 * index + 1] for index, name in enumerate(SAVED)}
-    return table[:, 0], waves, after.children_user + after.children_system - before.children_user - before.children_system
+    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    return table[:, 0], waves, cpu, attempt
 
 
 def at(times, values, instants):
@@ -130,7 +142,7 @@ def modulator(folder, header, netlist, vdd, vddd):
     ready_edge = rising(PD_EDGE + RESET_CLOCKS)
     record = SINE_CLOCKS + FILTER_CLOCKS
     stop = ready_edge + (record + 1) * PERIOD
-    times, waves, _ = simulate(folder, deck(header, netlist, stop, sine(ready_edge)))
+    times, waves, _, attempts = simulate(folder, header, netlist, stop, sine(ready_edge))
 
     falls, bits, ready, start = sampled_bits(times, waves["v(dout)"], waves["v(ready)"], vddd)
     tone = tone_dbfs(bits, ready, start)
@@ -156,25 +168,25 @@ def modulator(folder, header, netlist, vdd, vddd):
     power = (current_a * vdd + current_d * vddd) * 1e3
 
     print_figures({"tone_dbfs": tone, "bias_us": bias_us, "ota1_us": ota1_us, "power_mw": power, "swing1_v": swing,
-                   "ivdda_ua": current_a * 1e6, "ivddd_ua": current_d * 1e6})
+                   "ivdda_ua": current_a * 1e6, "ivddd_ua": current_d * 1e6, "attempts": attempts})
 
 
 def timing(folder, header, netlist, clocks):
     stop = pd_fall() + clocks * PERIOD
-    times, _, cpu = simulate(folder, deck(header, netlist, stop, sine(stop)))
+    times, _, cpu, attempts = simulate(folder, header, netlist, stop, sine(stop))
     simulated = stop / PERIOD
     print_figures({"clocks": simulated, "points_per_clock": len(times) / simulated, "cpu_s_per_clock": cpu / simulated,
-                   "cpu_s": cpu})
+                   "cpu_s": cpu, "attempts": attempts})
 
 
 def dc_error(folder, header, netlist, vin_fs, vddd):
     """Input-referred error of the sinc2-weighted density of ones at a DC input."""
     level = vin_fs * 2 * HALF_SCALE
     stop = rising(PD_EDGE + RESET_CLOCKS) + (DC_CLOCKS + FILTER_CLOCKS + 1) * PERIOD
-    times, waves, _ = simulate(folder, deck(header, netlist, stop, f"{VCM + level:.12g}"))
+    times, waves, _, attempts = simulate(folder, header, netlist, stop, f"{VCM + level:.12g}", TMAX)
     falls, bits, ready, start = sampled_bits(times, waves["v(dout)"], waves["v(ready)"], vddd)
     error = dc_input(bits, ready, start, DC_CLOCKS) - level
-    print_figures({"error_mv": abs(error) * 1e3})
+    print_figures({"error_mv": abs(error) * 1e3, "attempts": attempts})
 
 
 def main(argv=None):
