@@ -16,14 +16,16 @@ CPU time of the ngspice child process. Both runs below were made with
 ``signoff sim signoff/dsm.toml timing --corner tt,ss_cold -j 2`` while six other whole-macro runs shared the
 eight cores, as they do in CI.
 
-========== =================== ================== ============================================
+========== =================== =================== ============================================
 Corner     Time points a clock CPU seconds a clock .tran settings
-========== =================== ================== ============================================
-tt         461                 12.5               TSTEP 1 ns, TMAX 10 ns, gear, reltol=2e-4
-ss_cold    463                 11.7               TSTEP 1 ns, TMAX 10 ns, gear, reltol=2e-4
-========== =================== ================== ============================================
+========== =================== =================== ============================================
+tt         461                 12.5                TSTEP 1 ns, TMAX 10 ns, gear, reltol=2e-4
+ss_cold    463                 11.7                TSTEP 1 ns, TMAX 10 ns, gear, reltol=2e-4
+========== =================== =================== ============================================
 
-The plan allowed 3 s of CPU a clock. A clock costs four times that, so a modulator run of 321.5 clocks takes
+The whole modulator run at tt then took 4,683 s (78 minutes, 14.6 s a clock) with six other runs on the cores
+(``signoff sim signoff/dsm.toml modulator --corner tt``), and the second dsm_dc run at +0.5 of full scale with
+TMAX 5 ns took 2,677 s of CPU. The plan allowed 3 s of CPU a clock. A clock costs four times that, so a modulator run of 321.5 clocks takes
 about 67 minutes of CPU and a dsm_dc run of 193.5 clocks about 40 minutes. The bench minutes are twice these
 figures: 135 for the modulator and 81 for dsm_dc, and 10 for the timing run itself. On eight cores the
 whole-macro runs of CI proceed in parallel, so CI takes somewhat more than one modulator run. CI on a machine of two cores would exceed its limit of 120 minutes.

@@ -26,7 +26,40 @@ procedure (doc/ota1_sizing.rst).
 
 ## Results
 
-RESULTS_TABLE
+Figures on the schematic (cells, levels above with estimated wire loads, and the sequencer's gate netlist on the
+kit's standard-cell transistors), from `signoff sim signoff/dsm.toml BENCH --corner CORNERS` on this tree; `make
+check` repeats them in `signoff run`. The SNDR and agreement rows wait for the behavioural model, and the drawn
+leaves and the sequencer's flow are not built yet (signoff/pending).
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| OTA1 DC gain | 60 dB min | 85.4 | 84.7 | 85.5 | 85.6 | ota1_ac |
+| OTA1 unity-gain frequency, 3 pF | 15 MHz min | 25.4 | 19.9 | 21.7 | 32.9 | ota1_ac |
+| OTA1 phase margin, 3 pF | 55 deg min | 66.0 | 68.8 | 69.1 | 62.8 | ota1_ac |
+| OTA2 phase margin, 1 pF | 55 deg min | 70.8 | 73.1 | 73.4 | 68.0 | ota2_ac |
+| OTA1 offset, mean +/- 3 sigma of 30 samples | +/- 10 mV | -4.37 to 6.30 | | | | ota1_offset |
+| Comparator offset, mean +/- 3 sigma of 30 samples | +/- 30 mV | -9.77 to 14.19 | | | | comp_offset |
+| Bias settling after a 1 us / 100 us VDDA ramp | 5 us max | 0.14 / 0 | 0.50 / 0 | 0.27 / 0 | 0.22 / 0 | startup |
+| Bias current ib1 after the ramp | 5 to 20 uA | 10.19 | 10.96 | 7.78 | 10.50 | startup |
+| Wake-up of the bias after PD falls | 5 us max | 0.22 | stopped | stopped | (2) | modulator |
+| Wake-up of OTA1 after PD falls | 5 us max | 0.58 | stopped | stopped | (2) | modulator |
+| Tone of a -6 dBFS 10 kHz sine | -6.3 to -5.7 dBFS | -6.01 | stopped | stopped | (2) | modulator |
+| Active power, both supplies | 2.0 mW max | 1.13 | | | | modulator |
+| Peak swing of v1 over 256 clocks | reported | 0.40 V | | | (2) | modulator |
+| DC error at -0.5 / +0.5 of full scale | 5 mV max | 1.19 / 1.46 (1) | | | | dsm_dc |
+| Power-down current on VDDA, 3.6 V, 125 C | 2 uA max | | | | 0.018 | pd_current |
+| Power-down current on VDDD, 1.32 V, 125 C | reported | | | | 1.93 | pd_current |
+| Non-overlap gap of the phases | 2 ns min | 4.61 | 7.14 | 4.37 | 3.24 | clkgen_timing |
+| Dead time of a phase | 20 ns max | 8.81 | 13.98 | 8.29 | 5.99 | clkgen_timing |
+
+(1) The run at +0.5 of full scale stopped at 9.2 us with TMAX 10 ns. The figure comes from the second run that
+the bench then makes, with TMAX 5 ns, here run by hand on the same deck (ngspice -b in the bench's folder).
+
+(2) The modulator run at ff_cold was stopped by hand outside CI, so its figures come only from the CI run.
+
+"stopped" marks a run that ngspice ended with "timestep too small" at a clock edge (doc/failures.rst). The
+CPU time of the whole-macro runs is in doc/simulation_time.rst, and the power-up runs for each supply order in
+doc/power_up.rst.
 
 ## Macro ports
 
