@@ -29,12 +29,12 @@ made yet is marked as such. Figures name their runs in the README and the docume
      - serious
      - The bias start-up conducts into the power-down clamps at ff, 125 C, 3.6 V, five times the 2 uA limit.
      - pda holds the sense node at its started level and opens a switch in series with the injector. The weak sense pull-up (0.45/200 um) still draws 0.1 to 0.4 uA while the bias runs, and nothing in power-down.
-     - pd_current at ff, 125 C, 3.6 V prints the start-up branch current (2.3 pA) beside the supply currents (0.018 uA on VDDA). startup runs at both ramps at every corner. The modulator's wake-up shows the gated start-up firing at tt; its runs at ss_cold and ss_hot stop in ngspice.
+     - pd_current at ff, 125 C, 3.6 V prints the start-up branch current (2.3 pA) beside the supply currents (0.018 uA on VDDA). startup runs at both ramps at every corner. The modulator's wake-up shows the gated start-up firing at tt and ff_cold; its runs at ss_cold and ss_hot stop in ngspice.
    * - R4
      - serious
      - A record opened a fixed 32 clocks after PD falls reads -6.58 dBFS, and the raw one-period bin carries the change of v1, up to 0.37 dB.
      - Bits on the falling CLK edges after READY, a sinc2 filter of two 16-tap boxcars, and the one-period component divided by the filter's gain.
-     - tests/test_bitstream.py: -6.02 +/- 0.05 dBFS on the ideal bitstream of the failing case, and a record shifted one bit or shorter than 286 bits raises. tone in the modulator bench: -6.01 dBFS at tt; the runs at ss_cold and ss_hot stop in ngspice and stay open.
+     - tests/test_bitstream.py: -6.02 +/- 0.05 dBFS on the ideal bitstream of the failing case, and a record shifted one bit or shorter than 286 bits raises. tone in the modulator bench: -6.01 dBFS at tt and -6.02 dBFS at ff_cold; the runs at ss_cold and ss_hot stop in ngspice and stay open.
    * - R5
      - serious
      - OTA1 phase margin about 54 degrees at ff_cold with the extracted M6 gate on the first-stage node.
@@ -64,7 +64,7 @@ made yet is marked as such. Figures name their runs in the README and the docume
      - minor
      - pda waited for the synchroniser, up to 780 ns.
      - pda_lv follows PD through one buffer.
-     - The modulator bench drops PD 1 ns after a rising edge and prints bias_us and ota1_us (0.22 us and 0.58 us at tt); the runs at ss_cold and ss_hot stop in ngspice.
+     - The modulator bench drops PD 1 ns after a rising edge and prints bias_us and ota1_us (0.22 us and 0.58 us at tt, 0.23 us and 0.58 us at ff_cold); the runs at ss_cold and ss_hot stop in ngspice.
    * - R11
      - minor
      - The noise budget counted the OTA's share twice and hid its flicker noise.

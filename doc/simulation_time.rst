@@ -28,7 +28,8 @@ The whole modulator run at tt then took 4,683 s (78 minutes, 14.6 s a clock) wit
 TMAX 5 ns took 2,677 s of CPU. The plan allowed 3 s of CPU a clock. A clock costs four times that, so a modulator run of 321.5 clocks takes
 about 67 minutes of CPU and a dsm_dc run of 193.5 clocks about 40 minutes. The bench minutes are twice these
 figures: 135 for the modulator and 81 for dsm_dc, and 10 for the timing run itself. On eight cores the
-whole-macro runs of CI proceed in parallel, so CI takes somewhat more than one modulator run. CI on a machine of two cores would exceed its limit of 120 minutes.
+whole-macro runs of CI proceed in parallel, so CI takes somewhat more than one modulator run. CI on a machine of two cores would exceed its limit of 120 minutes. ``bash .ci/run`` on a fresh clone took
+66 minutes on eight cores, 65 of them in the spec check.
 
 Each bench saves only the nodes it measures (nine vectors for the modulator, three for dsm_dc).
 

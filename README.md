@@ -41,11 +41,11 @@ leaves and the sequencer's flow are not built yet (signoff/pending).
 | Comparator offset, mean +/- 3 sigma of 30 samples | +/- 30 mV | -9.77 to 14.19 | | | | comp_offset |
 | Bias settling after a 1 us / 100 us VDDA ramp | 5 us max | 0.14 / 0 | 0.50 / 0 | 0.27 / 0 | 0.22 / 0 | startup |
 | Bias current ib1 after the ramp | 5 to 20 uA | 10.19 | 10.96 | 7.78 | 10.50 | startup |
-| Wake-up of the bias after PD falls | 5 us max | 0.22 | stopped | stopped | (2) | modulator |
-| Wake-up of OTA1 after PD falls | 5 us max | 0.58 | stopped | stopped | (2) | modulator |
-| Tone of a -6 dBFS 10 kHz sine | -6.3 to -5.7 dBFS | -6.01 | stopped | stopped | (2) | modulator |
+| Wake-up of the bias after PD falls | 5 us max | 0.22 | stopped | stopped | 0.23 | modulator |
+| Wake-up of OTA1 after PD falls | 5 us max | 0.58 | stopped | stopped | 0.58 | modulator |
+| Tone of a -6 dBFS 10 kHz sine | -6.3 to -5.7 dBFS | -6.01 | stopped | stopped | -6.02 (2) | modulator |
 | Active power, both supplies | 2.0 mW max | 1.13 | | | | modulator |
-| Peak swing of v1 over 256 clocks | reported | 0.40 V | | | (2) | modulator |
+| Peak swing of v1 over 256 clocks | reported | 0.40 V | | | 0.44 V | modulator |
 | DC error at -0.5 / +0.5 of full scale | 5 mV max | 1.19 / 1.46 (1) | | | | dsm_dc |
 | Power-down current on VDDA, 3.6 V, 125 C | 2 uA max | | | | 0.018 | pd_current |
 | Power-down current on VDDD, 1.32 V, 125 C | reported | | | | 1.93 | pd_current |
@@ -53,9 +53,10 @@ leaves and the sequencer's flow are not built yet (signoff/pending).
 | Dead time of a phase | 20 ns max | 8.81 | 13.98 | 8.29 | 5.99 | clkgen_timing |
 
 (1) The run at +0.5 of full scale stopped at 9.2 us with TMAX 10 ns. The figure comes from the second run that
-the bench then makes, with TMAX 5 ns, here run by hand on the same deck (ngspice -b in the bench's folder).
+the bench then makes, with TMAX 5 ns, in `make check` on a fresh clone (the same deck run by hand gave the
+same 1.46 mV).
 
-(2) The modulator run at ff_cold was stopped by hand outside CI, so its figures come only from the CI run.
+(2) The modulator run at ff_cold was stopped by hand outside CI, so its figures come from `make check` on a fresh clone.
 
 "stopped" marks a run that ngspice ended with "timestep too small" at a clock edge (doc/failures.rst). The
 CPU time of the whole-macro runs is in doc/simulation_time.rst, and the power-up runs for each supply order in
