@@ -110,9 +110,9 @@ Transient stops at clock edges
 Whole-macro runs stop with "timestep too small" at rising CLK edges, naming a node driven from the bench (clk,
 pd, vcm or vin), at different times for different options and corners. A single sg13g2_dfrbpq_1 clocked through
 100 ohm from a 1 ns edge stops the same way at ff_cold with reltol=1e-3 or 1e-4, and runs with 20 fF on its
-clock input, with trapezoidal integration, at tt, or with TMAX 1 ns. The stop comes from the Newton iteration of
-the compiled PSP103 models of the standard cells and was not cured by KLU, itl4=100, a larger abstol or gmin,
-rshunt, or a clock edge without breakpoints. The macro had no wire load on its CLK and PD pins; 20 fF each
+clock input, with trapezoidal integration, at tt, or with TMAX 1 ns. These runs point to the Newton iteration
+through the compiled PSP103 models of the standard cells, which was not proved further. KLU, itl4=100, a larger
+abstol or gmin, rshunt and a clock edge without breakpoints did not cure it. The macro had no wire load on its CLK and PD pins; 20 fF each
 (200 um of route) took the ff_cold run past its stop at 7.2 us. The stop of dsm_dc at +0.5 of full scale is handled by
 rerunning a stopped dc run once with TMAX 5 ns. The modulator's stops at ss_cold and ss_hot are not cured, and
 their rows stay open (doc/simulation_time.rst).
