@@ -4,6 +4,7 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all build test check signoff pending timing clean
 
@@ -19,6 +20,10 @@ build/dsm_seq.json: rtl/dsm_seq.sv scripts/synth.tcl
 build/dsm_seq.spice: build/dsm_seq.json scripts/netlist.py signoff/dsm.toml
 	$(PYTHON) scripts/netlist.py build/dsm_seq.json $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
 		--bench-cells signoff/dsm.toml modulator timing dsm_dc
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd output=$@
 
 test:
 	$(PYTHON) -m pytest -q tests
