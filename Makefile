@@ -4,9 +4,12 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= 4
+CROSSINGS := ss_cold_hv,ss_hot_hv,ff_hot_lv,ff_cold_lv,tt_passives_bcs,tt_passives_wcs
+BLOCK_BENCHES := ota1_ac ota2_ac ota1_offset comp_offset startup clkgen_timing ls_up_timing
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all build test check signoff pending timing clean
+.PHONY: all build test check signoff pending timing crosscheck crossings clean
 
 all: build
 	signoff sim signoff/dsm.toml modulator --corner $(CORNER)
@@ -19,7 +22,7 @@ build/dsm_seq.json: rtl/dsm_seq.sv scripts/synth.tcl
 
 build/dsm_seq.spice: build/dsm_seq.json scripts/netlist.py signoff/dsm.toml
 	$(PYTHON) scripts/netlist.py build/dsm_seq.json $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
-		--bench-cells signoff/dsm.toml modulator timing dsm_dc
+		--bench-cells signoff/dsm.toml modulator timing dsm_dc crosscheck
 
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
@@ -40,6 +43,17 @@ check: build test signoff pending
 timing: build
 	signoff sim signoff/dsm.toml timing --corner tt
 	signoff sim signoff/dsm.toml timing --corner ss_cold
+
+crosscheck: build
+	signoff sim signoff/dsm.toml crosscheck --corner tt
+
+crossings: build
+	signoff sim crossings/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+		--out build/crossings/blocks
+	signoff sim crossings/crossings.toml power_up --corner ff_hot,ss_cold --at vddd_first=0 --at ramp_us=1,100 \
+		-j $(JOBS) --out build/crossings/vdda_first
+	signoff sim crossings/crossings.toml power_up --corner ff_hot,ss_cold --at vddd_first=1 --at ramp_us=1 \
+		-j $(JOBS) --out build/crossings/vddd_first
 
 clean:
 	rm -rf build

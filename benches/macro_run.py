@@ -1,4 +1,4 @@
-"""Whole-macro transient runs: the modulator bench and the CPU timing run."""
+"""Whole-macro transient runs: the modulator bench, the DC bench, the CPU timing run and the sequencer cross-check."""
 
 import argparse
 import os
@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.cosim import bridge_cards, compile_sequencer  # noqa: E402
 from measure.bitstream import dc_input, tone_dbfs  # noqa: E402
 from measure.records import RecordError, print_figures, read_columns  # noqa: E402
 from measure.settling import settle_time  # noqa: E402
@@ -24,14 +26,25 @@ RESET_CLOCKS = 32
 SINE_CLOCKS = 256
 FILTER_CLOCKS = 30
 DC_CLOCKS = 128
+POWER_CLOCKS = 16
+CHECK_CLOCKS = 16
 # ngspice stops now and then with "timestep too small" at a clock edge in the kit's compiled models. A dc run
 # is then made once more with a smaller TMAX, which takes another sequence of steps through the same circuit.
-# A modulator run is not, because a second run of 80 minutes would take CI past its limit.
 TMAX = (10e-9, 5e-9)
 OPTIONS = "reltol=2e-4"
 RAMP = 100e-9
-SAVED = ["v(clk)", "v(pd)", "v(dout)", "v(ready)", "v(vcm)", "v(xdut.xcore.ib1)", "v(xdut.xcore.v1)",
-         "i(vdda)", "i(vddd)"]
+SAVED = ["v(dout)", "v(ready)", "v(vcm)", "v(xdut.xcore.ib1)", "v(xdut.xcore.v1)", "i(vdda)", "i(vddd)"]
+FAILURE = re.compile(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small|singular matrix")
+
+
+@dataclass
+class Setting:
+    folder: Path
+    header: str
+    netlist: str
+    vdd: float
+    vddd: float
+    sequencer: str
 
 
 def rising(k):
@@ -47,16 +60,33 @@ def sine(start):
     return f"sin({VCM} {HALF_SCALE} 10k {start:.12g})"
 
 
-def deck(header, netlist, stop, vin, tmax):
+def logic_sources():
+    """CLK and PD from 1.2 V logic through 100 ohm. PD is high before VDDD rises, as the macro requires."""
     half = PERIOD / 2
+    return f"""vclks clks 0 pulse(0 {{vddd}} {half:.12g} 1n 1n {half - 1e-9:.12g} {PERIOD:.12g})
+rclk clks clk 100
+vpds pds 0 pwl(0 0 1n {{vddd}} {pd_fall() - 0.5e-9:.12g} {{vddd}} {pd_fall() + 0.5e-9:.12g} 0)
+rpd pds pd 100
+"""
+
+
+def sequencer_lines(setting, folder):
+    """The sequencer as its standard-cell transistors, or as its gate netlist in Icarus behind bridges."""
+    if setting.sequencer == "transistors":
+        return f'.include "{ROOT}/build/dsm_seq.spice"\n'
+    vvp = compile_sequencer(folder)
+    cards = bridge_cards(os.environ["SIGNOFF_PROCESS"], setting.vddd, vvp.name)
+    return cards + f'.include "{ROOT}/top/dsm_seq_cosim.spice"\n'
+
+
+def deck(setting, folder, stop, vin, tmax):
     return f"""* vineyard-sigma whole macro
-.include "{header}"
-.include "{netlist}"
-.include "{ROOT}/build/dsm_seq.spice"
-.include "{ROOT}/top/dsm_core.spice"
+.include "{setting.header}"
+.include "{setting.netlist}"
+{sequencer_lines(setting, folder)}.include "{ROOT}/top/dsm_core.spice"
 .include "{ROOT}/top/dsm_top.spice"
 
-* supplies ramp with pd high, so the run starts from a defined power-down state and needs no operating point
+* supplies ramp from a defined power-down state, so the run needs no operating point
 vdda vdda 0 pwl(0 0 {RAMP:.12g} {{vdd}})
 vddd vddd 0 pwl(0 0 {RAMP:.12g} {{vddd}})
 
@@ -70,12 +100,8 @@ rrn vrns vrefn 100
 vins vins 0 {vin}
 rin vins vin 1k
 
-* clock and power-down from 1.2 v logic
-vclks clks 0 pulse(0 {{vddd}} {half:.12g} 1n 1n {half - 1e-9:.12g} {PERIOD:.12g})
-rclk clks clk 100
-vpds pds 0 pwl(0 0 {RAMP:.12g} {{vddd}} {pd_fall() - 0.5e-9:.12g} {{vddd}} {pd_fall() + 0.5e-9:.12g} 0)
-rpd pds pd 100
-
+* clock and power-down
+{logic_sources()}
 xdut vdda vddd 0 vin vcm vrefp vrefn clk pd dout ready dsm_top
 cdout dout 0 20f
 cready ready 0 20f
@@ -91,24 +117,39 @@ wrdata macro.txt {" ".join(SAVED)}
 """
 
 
-def simulate(folder, header, netlist, stop, vin, limits=TMAX[:1]):
+def run_ngspice(folder, name, text):
+    """Runs one deck and returns its log. Any error or stop raises, a step-size stop as StepStop."""
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if FAILURE.search(line)]
+    if done.returncode == 0 and not bad:
+        return log
+    message = f"ngspice failed in {folder}/{name}.sp: {(bad or ['exit code %d' % done.returncode])[0]}"
+    if any("timestep too small" in line.lower() for line in bad):
+        raise StepStop(message)
+    raise SystemExit(message)
+
+
+class StepStop(SystemExit):
+    """ngspice ended a transient with "timestep too small"."""
+
+
+def simulate(setting, stop, vin, limits=TMAX[:1], folder=None):
     """Times, saved waves and CPU seconds of all attempts. Any failure but a step-size stop ends the run."""
+    folder = folder or setting.folder
+    folder.mkdir(exist_ok=True)
     before = os.times()
     for attempt, tmax in enumerate(limits, 1):
-        (folder / "macro.sp").write_text(deck(header, netlist, stop, vin, tmax))
         (folder / "macro.txt").unlink(missing_ok=True)
-        done = subprocess.run(["ngspice", "-b", "macro.sp"], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (folder / f"macro_{attempt}.log").write_text(log)
-        bad = [line for line in log.splitlines()
-               if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small|singular matrix", line)]
-        if done.returncode == 0 and not bad:
+        try:
+            run_ngspice(folder, f"macro_{attempt}", deck(setting, folder, stop, vin, tmax))
             break
-        stopped = [line for line in bad if "timestep too small" in line.lower()]
-        if stopped and attempt < len(limits):
+        except StepStop:
+            if attempt == len(limits):
+                raise
             print(f"attempt {attempt} with TMAX {tmax:g} stopped at the step-size limit, see macro_{attempt}.log")
-        if not stopped or attempt == len(limits):
-            raise SystemExit(f"ngspice failed in {folder}: {(bad or ['exit code %d' % done.returncode])[0]}")
     after = os.times()
     table = read_columns(folder / "macro.txt", 2 * len(SAVED), minimum_rows=100)
     waves = {name: table[:, 2 * index + 1] for index, name in enumerate(SAVED)}
@@ -138,73 +179,173 @@ def sampled_bits(times, dout, ready, vddd):
     return falls, bits, ready, start
 
 
-def modulator(folder, header, netlist, vdd, vddd):
-    ready_edge = rising(PD_EDGE + RESET_CLOCKS)
-    record = SINE_CLOCKS + FILTER_CLOCKS
-    stop = ready_edge + (record + 1) * PERIOD
-    times, waves, _, attempts = simulate(folder, header, netlist, stop, sine(ready_edge))
-
-    falls, bits, ready, start = sampled_bits(times, waves["v(dout)"], waves["v(ready)"], vddd)
-    tone = tone_dbfs(bits, ready, start)
-
-    # wake-up: bias node and v1 at the end of each phase 1, against their values at READY
+def wake_up(times, waves, falls, start):
+    """Settling of the bias node and of v1 at the end of each phase 1 after pd falls, against their values at READY."""
     ready_time = falls[start] - PERIOD / 2
     window = (times >= pd_fall()) & (times <= ready_time)
-    bias_final = at(times, waves["v(xdut.xcore.ib1)"], ready_time)
-    bias_us = settle_time(times[window], waves["v(xdut.xcore.ib1)"][window], bias_final, 0.01, pd_fall()) * 1e6
+    bias = waves["v(xdut.xcore.ib1)"]
+    bias_us = settle_time(times[window], bias[window], at(times, bias, ready_time), 0.01, pd_fall()) * 1e6
     phase_ends = falls[(falls > pd_fall()) & (falls < ready_time)]
     v1_ends = at(times, waves["v(xdut.xcore.v1)"], phase_ends)
     ota1_us = settle_time(phase_ends, v1_ends, v1_ends[-1], 0.01, pd_fall()) * 1e6
+    return ready_time, bias_us, ota1_us
+
+
+def mean_current(times, current, begin, end):
+    span = (times >= begin) & (times <= end)
+    return abs(np.trapezoid(current[span], times[span])) / (times[span][-1] - times[span][0])
+
+
+def sequencer_current(setting, bits, start):
+    """VDDD current of the sequencer's standard cells while converting, and the CPU seconds of its deck.
+
+    The deck drives the gate netlist with the run's own CLK and PD, and d_lv with the run's decisions, each taken
+    5 ns after the rising CLK edge that made it, as the comparator and ls_dn deliver it. Its charge over
+    POWER_CLOCKS clocks after READY gives the current for the whole sine.
+    """
+    folder = setting.folder / "sequencer"
+    folder.mkdir(exist_ok=True)
+    ready_time = rising(PD_EDGE + start)
+    points, level = ["0 0"], 0.0
+    for k, bit in enumerate(bits[start:start + POWER_CLOCKS + 1]):
+        edge = ready_time + k * PERIOD + 5e-9
+        points.append(f"{edge:.12g} {level:.4g} {edge + 1e-9:.12g} {bit * setting.vddd:.4g}")
+        level = bit * setting.vddd
+    window = (ready_time, ready_time + POWER_CLOCKS * PERIOD)
+    text = f"""* dsm_seq on its standard cells while converting
+.include "{setting.header}"
+.include "{setting.netlist}"
+.include "{ROOT}/build/dsm_seq.spice"
+
+vddd vddd 0 pwl(0 0 {RAMP:.12g} {{vddd}})
+{logic_sources()}vds ds 0 pwl({" ".join(points)})
+rd ds d_lv 100
+xseq vddd 0 clk pd d_lv clka_lv pda_lv rsta_lv ready dout dsm_seq
+
+* route and the shifters' input inverters on the level-shifted outputs, route and bench on the pins
+cclka clka_lv 0 23f
+cpda pda_lv 0 23f
+crsta rsta_lv 0 23f
+cready ready 0 40f
+cdout dout 0 40f
+
+.option {OPTIONS}
+.save i(vddd)
+.tran 1n {window[1] + PERIOD / 4:.12g} 0 10n uic
+.control
+run
+meas tran charge integ i(vddd) from={window[0]:.12g} to={window[1]:.12g}
+let current_ua = abs(charge)/{window[1] - window[0]:.12g}*1e6
+echo "current_ua = $&current_ua"
+.endc
+.end
+"""
+    before = os.times()
+    log = run_ngspice(folder, "sequencer", text)
+    after = os.times()
+    found = re.search(r"current_ua = ([-+\d.eE]+)", log)
+    if not found:
+        raise RecordError(f"no current in {folder}/sequencer.log")
+    return float(found[1]), after.children_user - before.children_user + after.children_system - before.children_system
+
+
+def modulator(setting):
+    ready_edge = rising(PD_EDGE + RESET_CLOCKS)
+    record = SINE_CLOCKS + FILTER_CLOCKS
+    stop = ready_edge + (record + 1) * PERIOD
+    times, waves, cpu, attempts = simulate(setting, stop, sine(ready_edge))
+
+    falls, bits, ready, start = sampled_bits(times, waves["v(dout)"], waves["v(ready)"], setting.vddd)
+    tone = tone_dbfs(bits, ready, start)
+    ready_time, bias_us, ota1_us = wake_up(times, waves, falls, start)
 
     # swing of v1 over the sine
     sine_ends = falls[start:start + SINE_CLOCKS]
     swing = np.max(np.abs(at(times, waves["v(xdut.xcore.v1)"], sine_ends) - at(times, waves["v(vcm)"], sine_ends)))
 
     # power over the sine
-    span = (times >= ready_time) & (times <= ready_time + SINE_CLOCKS * PERIOD)
-    duration = times[span][-1] - times[span][0]
-    current_a = abs(np.trapezoid(waves["i(vdda)"][span], times[span])) / duration
-    current_d = abs(np.trapezoid(waves["i(vddd)"][span], times[span])) / duration
-    power = (current_a * vdd + current_d * vddd) * 1e3
+    end = ready_time + SINE_CLOCKS * PERIOD
+    current_a = mean_current(times, waves["i(vdda)"], ready_time, end)
+    current_d = mean_current(times, waves["i(vddd)"], ready_time, end)
+    figures = {"tone_dbfs": tone, "bias_us": bias_us, "ota1_us": ota1_us, "swing1_v": swing,
+               "ivdda_ua": current_a * 1e6, "ivddd_ua": current_d * 1e6,
+               "core_power_mw": (current_a * setting.vdd + current_d * setting.vddd) * 1e3,
+               "cpu_s": cpu, "attempts": attempts}
 
-    print_figures({"tone_dbfs": tone, "bias_us": bias_us, "ota1_us": ota1_us, "power_mw": power, "swing1_v": swing,
-                   "ivdda_ua": current_a * 1e6, "ivddd_ua": current_d * 1e6, "attempts": attempts})
+    # The co-simulated sequencer draws nothing, so its own current comes from a short transistor deck at tt,
+    # where the active power row binds.
+    if setting.sequencer == "transistors":
+        figures["power_mw"] = figures["core_power_mw"]
+    elif os.environ.get("SIGNOFF_CORNER") == "tt":
+        sequencer_ua, sequencer_cpu = sequencer_current(setting, bits, start)
+        figures["sequencer_ua"] = sequencer_ua
+        figures["sequencer_cpu_s"] = sequencer_cpu
+        figures["power_mw"] = figures["core_power_mw"] + sequencer_ua * setting.vddd * 1e-3
+    print_figures(figures)
 
 
-def timing(folder, header, netlist, clocks):
+def timing(setting, clocks):
     stop = pd_fall() + clocks * PERIOD
-    times, _, cpu, attempts = simulate(folder, header, netlist, stop, sine(stop))
+    times, _, cpu, attempts = simulate(setting, stop, sine(stop))
     simulated = stop / PERIOD
     print_figures({"clocks": simulated, "points_per_clock": len(times) / simulated, "cpu_s_per_clock": cpu / simulated,
                    "cpu_s": cpu, "attempts": attempts})
 
 
-def dc_error(folder, header, netlist, vin_fs, vddd):
+def dc_error(setting, vin_fs):
     """Input-referred error of the sinc2-weighted density of ones at a DC input."""
     level = vin_fs * 2 * HALF_SCALE
     stop = rising(PD_EDGE + RESET_CLOCKS) + (DC_CLOCKS + FILTER_CLOCKS + 1) * PERIOD
-    times, waves, _, attempts = simulate(folder, header, netlist, stop, f"{VCM + level:.12g}", TMAX)
-    falls, bits, ready, start = sampled_bits(times, waves["v(dout)"], waves["v(ready)"], vddd)
+    times, waves, _, attempts = simulate(setting, stop, f"{VCM + level:.12g}", TMAX)
+    falls, bits, ready, start = sampled_bits(times, waves["v(dout)"], waves["v(ready)"], setting.vddd)
     error = dc_input(bits, ready, start, DC_CLOCKS) - level
     print_figures({"error_mv": abs(error) * 1e3, "attempts": attempts})
 
 
+def cross_check(setting):
+    """The same wake-up and CHECK_CLOCKS clocks of the sine with the sequencer on transistors and co-simulated."""
+    ready_edge = rising(PD_EDGE + RESET_CLOCKS)
+    stop = ready_edge + (CHECK_CLOCKS + 1) * PERIOD
+    results = {}
+    for sequencer in ("transistors", "cosim"):
+        run = Setting(**{**setting.__dict__, "sequencer": sequencer})
+        times, waves, cpu, _ = simulate(run, stop, sine(ready_edge), folder=setting.folder / sequencer)
+        falls, bits, ready, start = sampled_bits(times, waves["v(dout)"], waves["v(ready)"], setting.vddd)
+        half = setting.vddd / 2
+        crossing = times[np.nonzero(waves["v(ready)"] > half)[0][0]]
+        ready_time, bias_us, ota1_us = wake_up(times, waves, falls, start)
+        results[sequencer] = {"ready_ns": crossing * 1e9, "bias_us": bias_us, "ota1_us": ota1_us,
+                              "bits": bits[start:start + CHECK_CLOCKS], "cpu_s": cpu}
+    transistors, cosim = results["transistors"], results["cosim"]
+    if len(transistors["bits"]) != CHECK_CLOCKS or len(cosim["bits"]) != CHECK_CLOCKS:
+        raise RecordError("a run holds fewer bits after READY than the check needs")
+    figures = {}
+    for name in ("ready_ns", "bias_us", "ota1_us", "cpu_s"):
+        figures[f"{name}_transistors"] = transistors[name]
+        figures[f"{name}_cosim"] = cosim[name]
+    figures["ready_shift_ns"] = cosim["ready_ns"] - transistors["ready_ns"]
+    figures["bits_differing"] = int(np.sum(transistors["bits"] != cosim["bits"]))
+    print_figures(figures)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", choices=["modulator", "timing", "dc"])
+    parser.add_argument("run", choices=["modulator", "timing", "dc", "crosscheck"])
     parser.add_argument("--clocks", type=int, default=20)
+    parser.add_argument("--sequencer", choices=["cosim", "transistors"], default="cosim")
     arguments = parser.parse_args(argv)
     environment = os.environ
-    folder = Path(environment["SIGNOFF_DIR"])
-    header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
-    vdd, vddd = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_VDDD"])
+    setting = Setting(Path(environment["SIGNOFF_DIR"]), environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+                      float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_VDDD"]), arguments.sequencer)
     started = time.time()
     if arguments.run == "modulator":
-        modulator(folder, header, netlist, vdd, vddd)
+        modulator(setting)
     elif arguments.run == "dc":
-        dc_error(folder, header, netlist, float(environment["SIGNOFF_VIN_FS"]), vddd)
+        dc_error(setting, float(environment["SIGNOFF_VIN_FS"]))
+    elif arguments.run == "crosscheck":
+        cross_check(setting)
     else:
-        timing(folder, header, netlist, arguments.clocks)
+        timing(setting, arguments.clocks)
     print(f"wall_s = {time.time() - started:.1f}")
 
 

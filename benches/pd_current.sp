@@ -3,6 +3,10 @@ pd_current: whole macro held in power-down with the clock running
 .include ../top/dsm_core.spice
 .include ../top/dsm_top.spice
 .param vdd=3.3 vddd=1.2
+.param parked=0
+.param period=390.625n
+.param tfall={2.5*period + 1.5n}
+.param tpark={7.5*period + 1.5n}
 
 * supplies
 vdda vdda 0 {vdd}
@@ -19,9 +23,12 @@ vins vins 0 1.5
 rin vins vin 1k
 
 * clock running, pd high
-vclks clks 0 pulse(0 {vddd} 195.3125n 1n 1n 194.3125n 390.625n)
+* With parked set, pd falls 1 ns after a rising clock edge, the sequencer runs five clocks, and pd rises a
+* quarter period after the next rising edge, from which CLK is held high.
+vclkr clkr 0 pulse(0 {vddd} {period/2} 1n 1n {period/2 - 1n} {period})
+bclks clks 0 v = ({parked} > 0.5 && time > {tpark}) ? {vddd} : v(clkr)
 rclk clks clk 100
-vpds pds 0 {vddd}
+vpds pds 0 pwl(0 {vddd} {tfall} {vddd} {tfall + 1n} {vddd*(1 - parked)} {tpark + period/4} {vddd*(1 - parked)} {tpark + period/4 + 1n} {vddd})
 rpd pds pd 100
 
 xdut vdda vddd 0 vin vcm vrefp vrefn clk pd dout ready dsm_top

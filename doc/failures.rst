@@ -116,3 +116,23 @@ abstol or gmin, rshunt and a clock edge without breakpoints did not cure it. The
 (200 um of route) took the ff_cold run past its stop at 7.2 us. The stop of dsm_dc at +0.5 of full scale is handled by
 rerunning a stopped dc run once with TMAX 5 ns. The modulator's stops at ss_cold and ss_hot are not cured, and
 their rows stay open (doc/simulation_time.rst).
+
+Analog clock left high by power-down with CLK parked high
+----------------------------------------------------------
+
+sg13g2_lgcp_1 latches its enable only while CLK is low, and PD did not clear that latch. With PD rising while
+CLK was high and CLK then held high, clka_lv stayed high, ls_up_clk stayed out of its default state, and its
+pull-up drew about 2 uA from VDDA against the 2 uA power-down row. PD now gates the analog clock itself
+(clka_lv = GCLK AND NOT PD, an sg13g2_nor2b_1 after the clock gate), and the pd_current bench holds a case with
+CLK parked high through PD rising (project row pd_current_parked).
+
+Bias power-down stops the transient
+-----------------------------------
+
+The first run of that pd_current case stopped with "timestep too small" 9 ns after PD rose, naming the bias
+node n1 (``signoff sim signoff/dsm.toml pd_current --corner ff_cold --at temp=125 --at parked=1``). The bias
+cell alone, powered down after running at ff, 3.6 V and 125 C, stopped the same way, naming pda. Removing the
+start-up's weak pull-up (one 0.45/200 um PMOS whose gate is pda) or shortening it to 20 um cured it, while
+TMAX 1 ns, reltol=2e-4 and cshunt did not. One device of 50 um length still stopped and one of 40 um ran. The
+compiled PSP103 model fails to converge on a very long channel whose gate moves fast. The pull-up is now ten
+0.45/20 um devices in series, the same 200 um of channel.

@@ -87,29 +87,48 @@ sweep through the ss_cold model header).
 The chosen M6 is wider than M4 requires for zero systematic offset. The first-stage output settles about
 0.11 V above the mirror node to match the current of M7, which leaves an offset near 1 mV at the input.
 
-Compensation at ff_cold
------------------------
+Compensation across the corners
+-------------------------------
 
 ff_cold sets the second stage (design review finding R5). The constant-gm bias and the bcs capacitors raise
-GBW there while p2, against the fixed 3 pF load, rises less. The table takes an operating-point run of the
-ota1_ac circuit through each corner's model header. C1 is the gate capacitance of M6 plus about 0.05 pF of M2
-and M4 drains, and C2 is CL plus about 0.3 pF of M6 and M7 drains.
+GBW there while p2, against the fixed 3 pF load, rises less. The specification checks the hand sizing at slow
+process, 3.0 V and 125 C, which is the corner ss_hot. The device figures below come from
+``signoff sim signoff/dsm.toml ota1_op --corner CORNER --schematic``, which holds OTA1 as a unity-gain follower
+into 3 pF at VCM behind the bias cell and then steps its input from 1.0 V to 2.0 V. C1 is the gate capacitance
+of M6 plus about 0.05 pF of M2 and M4 drains, and C2 is CL plus about 0.3 pF of M6 and M7 drains. Cc and Rz
+take the corner's capacitor and resistor sections (cap_wcs +10 %, res_wcs 286 ohm a square at ss_hot).
 
-============================================================ ========== ==========
-Quantity                                                     tt         ff_cold
-============================================================ ========== ==========
-I5, I6                                                       31, 169 uA 31, 174 uA
-gm1                                                          276 uS     328 uS
-gm6                                                          2.22 mS    2.63 mS
-M6 gate capacitance                                          0.50 pF    0.54 pF
-C1                                                           0.55 pF    0.59 pF
-Cc (cap_typ, cap_bcs)                                        1.50 pF    1.35 pF
-GBW = gm1 / (2 pi Cc)                                        29.3 MHz   38.7 MHz
-p2 = gm6 Cc / (2 pi (C1 C2 + Cc (C1 + C2))), C2 = 3.3 pF     69.8 MHz   78.5 MHz
-p2 / GBW                                                     2.38       2.03
-Simulated unity-gain frequency                               25.4 MHz   32.9 MHz
-Simulated phase margin                                       66.0 deg   62.8 deg
-============================================================ ========== ==========
+============================================================ ========== ========== ==========
+Quantity                                                     tt         ss_hot     ff_cold
+============================================================ ========== ========== ==========
+I5, I6                                                       31, 169 uA 33, 183 uA 31, 174 uA
+gm1                                                          276 uS     234 uS     328 uS
+gm6                                                          2.22 mS    1.90 mS    2.63 mS
+gm6 / gm1                                                    8.0        8.1        8.0
+M6 gate capacitance                                          0.50 pF    0.48 pF    0.54 pF
+C1                                                           0.55 pF    0.53 pF    0.59 pF
+Cc                                                           1.50 pF    1.65 pF    1.35 pF
+GBW = gm1 / (2 pi Cc), hand                                  29.3 MHz   22.6 MHz   38.7 MHz
+p2 = gm6 Cc / (2 pi (C1 C2 + Cc (C1 + C2))), C2 = 3.3 pF     69.8 MHz   62.0 MHz   78.5 MHz
+p2 / GBW                                                     2.38       2.74       2.03
+Rz, and the zero 1 / (2 pi Cc (Rz - 1/gm6))                  800 ohm,   880 ohm,   720 ohm,
+                                                             304 MHz    272 MHz    347 MHz
+zero / GBW                                                   10.4       12.1       9.0
+Slew rate, hand I5 / Cc                                      20.4 V/us  20.2 V/us  23.3 V/us
+Slew rate, simulated (20 to 80 % of a 1 V step)              21.2 V/us  20.5 V/us  24.3 V/us
+Simulated DC gain                                            85.4 dB    84.7 dB    85.6 dB
+Simulated unity-gain frequency                               25.4 MHz   19.9 MHz   32.9 MHz
+Simulated phase margin                                       66.0 deg   68.8 deg   62.8 deg
+============================================================ ========== ========== ==========
+
+The simulated unity-gain frequency lies 12 to 15 % under the hand GBW at every corner, because part of the
+second pole already lowers the gain at the crossing. The slew rate agrees with I5 / Cc within 5 %.
+
+As built, gm6 is about 8 times gm1 at every corner, under the 10 gm1 that the Allen-Holberg procedure asks to
+place the right-half-plane zero beyond 10 GBW. The zero condition is met by the nulling resistor instead. Rz is
+larger than 1/gm6 at every corner, so the zero lies in the left half-plane, where it adds phase. Its distance
+from GBW (9 to 12 times) no longer matters for the margin. Meeting gm6 >= 10 gm1 by sizing would take I6 from
+170 uA to about 265 uA, past the 220 uA budget, for no gain in margin, so M6 and M7 are not resized.
 
 GBW rises 1.32 times from tt to ff_cold and p2 only 1.12 times. With p2 near twice GBW, plain Miller
 compensation leaves too little margin. The ota1_ac deck at ff_cold on a copy of the cell with Cc connected

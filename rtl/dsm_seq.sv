@@ -16,6 +16,7 @@ module dsm_seq #(
     localparam int unsigned LAST = RESET_CLOCKS - 3;
 
     logic       clock;
+    logic       gated_clock;
     logic       sync_first;
     logic       sync_second;
     logic [4:0] count;
@@ -46,10 +47,14 @@ module dsm_seq #(
 
     // analog clock gate
     sg13g2_lgcp_1 clock_gate (
-        .GCLK(clka_lv),
+        .GCLK(gated_clock),
         .CLK (clock),
         .GATE(sync_second)
     );
+
+    // The gate's latch is transparent only while CLK is low, so pd rising with CLK parked high would leave the
+    // gated clock high. pd stops the analog clock itself.
+    assign clka_lv = gated_clock & !pd;
 
     // reset count
     always_ff @(posedge clock or posedge pd) begin
