@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ACTIV = (1, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+METAL1 = (8, 0)
+METALS = {"metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0), "metal5": (67, 0)}
+TOPMETAL2 = (134, 0)
+
+
+class Case:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+
+    def box(self, layer, left, bottom, right, top):
+        index = self.layout.layer(*layer)
+        self.cell.shapes(index).insert(db.DBox(left, bottom, right, top))
+
+    def tie(self, left, bottom, right, top):
+        self.box(ACTIV, left, bottom, right, top)
+        self.box(PSD, left, bottom, right, top)
+        self.box(METAL1, left + 0.1, bottom + 0.1, left + 0.3, top - 0.1)
+
+    def device(self):
+        # small N+ area beside its tie, so metal cases pass LU.b
+        self.box(ACTIV, -10, -10, -9, -9)
+        self.tie(-6, -10, -5, -9)
+
+    def pair(self, layer, width, run, space, bottom=0.0):
+        self.box(layer, 0, bottom, width, bottom + run)
+        self.box(layer, width + space, bottom, 2 * width + space, bottom + run)
+
+    def write(self, folder):
+        path = Path(folder) / f"{self.cell.name}.gds"
+        self.layout.write(str(path))
+        return path
+
+
+def lub_case(name, reach):
+    # tie strip along y, so the far edge of the N+ area is exactly reach away
+    case = Case(name)
+    case.tie(-1, -10, 0, 10)
+    case.box(ACTIV, reach - 5, -1, reach, 1)
+    return case
+
+
+def draw_cases(folder):
+    cases = []
+
+    # P+ in NWell beside the N+ area is no substrate tie
+    far = lub_case("lub_far", 25)
+    far.box(NWELL, 27, -3, 33, 3)
+    far.tie(28, -1, 32, 1)
+    cases.append(far)
+
+    # N+ in NWell is an NWell tie, outside LU.b
+    near = lub_case("lub_near", 15)
+    near.box(NWELL, 38, -3, 44, 3)
+    near.box(ACTIV, 40, -1, 42, 1)
+    cases.append(near)
+
+    for name, layer, width, run, space in [
+        ("metal1_close", METAL1, 0.5, 2, 0.2),
+        ("metal1_apart", METAL1, 0.5, 2, 0.25),
+        ("metal3_very_wide", METALS["metal3"], 12, 12, 0.5),
+        ("topmetal2_close", TOPMETAL2, 6, 60, 4),
+    ]:
+        case = Case(name)
+        case.device()
+        case.pair(layer, width, run, space)
+        cases.append(case)
+
+    for name, layer in METALS.items():
+        case = Case(f"{name}_close")
+        case.device()
+        case.pair(layer, 0.5, 2, 0.22)
+        cases.append(case)
+
+    # narrow lines, and wide lines with a run of only 0.8 um
+    narrow = Case("metal1_not_wide")
+    narrow.device()
+    narrow.pair(METAL1, 0.2, 3, 0.2)
+    narrow.pair(METAL1, 0.5, 0.8, 0.2, bottom=10)
+    cases.append(narrow)
+
+    metal_only = Case("metal_only")
+    metal_only.pair(METAL1, 0.5, 2, 0.25)
+    cases.append(metal_only)
+
+    paths = {case.cell.name: case.write(folder) for case in cases}
+    paths["no_cell"] = Path(folder) / "no_cell.gds"
+    db.Layout().write(str(paths["no_cell"]))
+    return paths
+
+
+if __name__ == "__main__":
+    for path in draw_cases(sys.argv[1]).values():
+        print(path)
