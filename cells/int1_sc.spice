@@ -2,18 +2,18 @@
 .subckt int1_sc VDDA VSS vin vcm vrefp vrefn x1 v1 p1 p1b p1d p1db p2 p2b selp selpb seln selnb rst rstb
 
 * cs1, two 0.5 pf units; top plate faces the summing node
-XCs1a top1 bot1 cap_cmim w=18.257u l=18.257u ; unit of the drawn array, 1 pf sets kt/c near 86 db below -6 dbfs
-XCs1b top1 bot1 cap_cmim w=18.257u l=18.257u
+XCs1a top1 bot1 cap_cmim w=18.26u l=18.26u ; 0.5 pf unit on the 5 nm drawing grid, 1 pf sets kt/c near 86 db below -6 dbfs
+XCs1b top1 bot1 cap_cmim w=18.26u l=18.26u
 
 * ci1, eight units, a1 = 1/4
-XCi1a x1 v1 cap_cmim w=18.257u l=18.257u ; same unit as cs1 so the ratio tracks
-XCi1b x1 v1 cap_cmim w=18.257u l=18.257u
-XCi1c x1 v1 cap_cmim w=18.257u l=18.257u
-XCi1d x1 v1 cap_cmim w=18.257u l=18.257u
-XCi1e x1 v1 cap_cmim w=18.257u l=18.257u
-XCi1f x1 v1 cap_cmim w=18.257u l=18.257u
-XCi1g x1 v1 cap_cmim w=18.257u l=18.257u
-XCi1h x1 v1 cap_cmim w=18.257u l=18.257u
+XCi1a x1 v1 cap_cmim w=18.26u l=18.26u ; same unit as cs1 so the ratio tracks
+XCi1b x1 v1 cap_cmim w=18.26u l=18.26u
+XCi1c x1 v1 cap_cmim w=18.26u l=18.26u
+XCi1d x1 v1 cap_cmim w=18.26u l=18.26u
+XCi1e x1 v1 cap_cmim w=18.26u l=18.26u
+XCi1f x1 v1 cap_cmim w=18.26u l=18.26u
+XCi1g x1 v1 cap_cmim w=18.26u l=18.26u
+XCi1h x1 v1 cap_cmim w=18.26u l=18.26u
 
 * input sampling, bottom plate, p1d
 Mvinn bot1 p1d vin VSS sg13_hv_nmos w=2u l=0.45u ; 2 kohm with the pmos, tau 2 ns on 1 pf
