@@ -1,8 +1,7 @@
 int1_sc charge per clock into the summing node, input-referred
-.include ../cells/ls_up_clk.spice
-.include ../cells/clkgen.spice
 .include ../cells/int1_sc.spice
-.include ../cells/int2_sc.spice
+* the phase generator, its shifter and the second integrator stay schematic
+.include int1_charge_cells.spice
 .param vdd=3.3 vddd=1.2
 .param tper=390.625n tclk=10n tshift=1n
 .param vcm=1.5
