@@ -13,14 +13,14 @@ LAYERS = {
 }
 PINS = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2), "TopMetal2": (134, 2)}
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+# cut, its size, pad below, pad above
 CUTS = {"Metal1": ("Via1", 0.19, 0.4, 0.4), "Metal2": ("Via2", 0.19, 0.4, 0.4),
         "Metal3": ("Via3", 0.19, 0.4, 0.4), "Metal4": ("Via4", 0.19, 0.4, 0.4),
         "Metal5": ("TopVia1", 0.42, 0.62, 1.64), "TopMetal1": ("TopVia2", 0.9, 1.9, 2.0)}
 
 
 def layer(name):
-    number, datatype = LAYERS.get(name) or PINS[name[:-4]]
-    return layout.layer(number, datatype)
+    return layout.layer(*LAYERS[name])
 
 
 def box(name, x1, y1, x2, y2):
@@ -43,23 +43,22 @@ def vias(x, y, lower, upper):
 
 
 def label(metal, text, x1, y1, x2, y2):
-    pin = PINS[metal]
-    shapes = top.shapes(layout.layer(*pin))
+    shapes = top.shapes(layout.layer(*PINS[metal]))
     shapes.insert(pya.DBox(x1, y1, x2, y2))
     shapes.insert(pya.DText(text, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
 
 def place(pcell, x, y, **params):
-    cell = layout.create_cell(pcell, "SG13_dev", {k: v for k, v in params.items()})
+    cell = layout.create_cell(pcell, "SG13_dev", params)
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
 
 
 # capacitor array
 # Ten 0.5 pF units (2 x 5) inside a ring of dummy units that are shorted and tied to VSS,
 # so every active unit sees the same neighbourhood. Cs1 is the centre column.
-UNIT = 18.26
-PITCH = 22.0
-ARRAY_Y = 24.0
+UNIT = 18.26  # 0.5 pF at 1.5 fF/um2, on the 5 nm grid
+PITCH = 22.0  # 1.64 um of TopMetal1 space plus a 2 um stub between units
+ARRAY_Y = 24.0  # room for the plate-net tracks above the switches
 COLUMNS, ROWS = 7, 4
 
 
@@ -78,9 +77,9 @@ for row in range(ROWS):
         x, y = origin(row, column)
         place("cmim", x, y, w="18.26u", l="18.26u")
 
-# top plates (TopMetal1 0.305 inside the unit) and bottom plates (Metal5 0.6 outside)
-# are joined by bridges across the gaps; the TopMetal1 and Metal5 bridges are offset so
-# they do not overlap
+# plate bridges
+# Top-plate and bottom-plate bridges sit at different offsets so that they never overlap,
+# which would add plate-to-plate capacitance outside the units.
 for row in range(ROWS):
     for column in range(COLUMNS):
         net = net_of(row, column)
@@ -125,16 +124,16 @@ box("Metal3", 3.8, 8.3, 4.2, ARRAY_Y - 2.0)
 vias(4.0, 8.5, "Metal1", "Metal3")
 
 # switches
-# One transmission gate per column pair, nmos left and pmos right in its own well. Gates are
+# Each transmission gate is an nmos with its pmos to the right in a well of its own. Gates are
 # contacted below, so every phase line stays south of the row and the plate nets leave north.
 SWITCHES = [
-    # name, nmos w, pmos w, outer net, inner net, nmos gate, pmos gate
-    ("vin", "2u", "4u", "vin", "bot1", "p1d", "p1db"),
-    ("refp", "2u", "4u", "vrefp", "bot1", "selp", "selpb"),
-    ("refn", "2u", "4u", "vrefn", "bot1", "seln", "selnb"),
-    ("cm", "2u", "4u", "vcm", "top1", "p1", "p1b"),
-    ("sum", "2u", "4u", "x1", "top1", "p2", "p2b"),
-    ("rst", "1u", "2u", "v1", "x1", "rst", "rstb"),
+    # nmos w, pmos w (sized in the schematic), outer net, inner net, nmos gate, pmos gate
+    ("2u", "4u", "vin", "bot1", "p1d", "p1db"),
+    ("2u", "4u", "vrefp", "bot1", "selp", "selpb"),
+    ("2u", "4u", "vrefn", "bot1", "seln", "selnb"),
+    ("2u", "4u", "vcm", "top1", "p1", "p1b"),
+    ("2u", "4u", "x1", "top1", "p2", "p2b"),
+    ("1u", "2u", "v1", "x1", "rst", "rstb"),
 ]
 PHASES = ["p1d", "p1db", "selp", "selpb", "seln", "selnb", "p1", "p1b", "p2", "p2b", "rst", "rstb"]
 ROW_X = 22.0
@@ -157,7 +156,7 @@ def gate(x, phase):
 
 
 exits = {}
-for index, (name, wn, wp, outer, inner, ngate, pgate) in enumerate(SWITCHES):
+for index, (wn, wp, outer, inner, ngate, pgate) in enumerate(SWITCHES):
     xn = ROW_X + index * SWITCH_PITCH
     xp = xn + PMOS_OFFSET
     place("nmosHV", xn, 0.0, w=wn, l="0.45u", ng="1")
