@@ -9,12 +9,14 @@ CROSSINGS := ss_cold_hv,ss_hot_hv,ff_hot_lv,ff_cold_lv,tt_passives_bcs,tt_passiv
 BLOCK_BENCHES := ota1_ac ota2_ac ota1_offset comp_offset startup clkgen_timing ls_up_timing
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all build test check signoff pending timing crosscheck crossings clean
+.PHONY: all build test rules check signoff pending timing crosscheck crossings clean
 
 all: build
 	signoff sim signoff/dsm.toml modulator --corner $(CORNER)
 
-build: build/dsm_seq.spice
+LAYOUTS := int1_sc
+
+build: build/dsm_seq.spice $(LAYOUTS:%=build/gds/%.gds)
 
 build/dsm_seq.json: rtl/dsm_seq.sv scripts/synth.tcl
 	mkdir -p build
@@ -31,6 +33,9 @@ build/gds/%.gds: layout/%.py
 test:
 	$(PYTHON) -m pytest -q tests
 
+rules: $(LAYOUTS:%=build/gds/%.gds)
+	$(PYTHON) scripts/rules.py $^
+
 signoff: build
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
@@ -38,7 +43,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: build test signoff pending
+check: build test rules signoff pending
 
 timing: build
 	signoff sim signoff/dsm.toml timing --corner tt
