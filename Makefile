@@ -55,6 +55,8 @@ crosscheck: build
 crossings: build
 	signoff sim crossings/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 		--out build/crossings/blocks
+	signoff sim crossings/int1_sc.toml int1_charge --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/int1_sc
+	signoff sim crossings/crossings.toml modulator --corner ss_cold_hv,ss_hot_hv -j $(JOBS) --out build/crossings/modulator
 	signoff sim crossings/crossings.toml power_up --corner ff_hot,ss_cold --at vddd_first=0 --at ramp_us=1,100 \
 		-j $(JOBS) --out build/crossings/vdda_first
 	signoff sim crossings/crossings.toml power_up --corner ff_hot,ss_cold --at vddd_first=1 --at ramp_us=1 \
