@@ -376,9 +376,10 @@ via("m1", RZ_X + 1.0, rz_top)
 
 # cz from the bottom of Rz up onto the top plate
 rz_bottom = RZ_Y - 0.28
-stack(RZ_X + 1.0, rz_bottom, "m1", "m5")
-rect("m5", RZ_X + 0.5, rz_bottom - 1.6, RZ_X + 1.5, rz_bottom + 0.145)
-rect("topvia1", RZ_X + 0.79, rz_bottom - 1.31, RZ_X + 1.21, rz_bottom - 0.89)
-rect("topmetal1", RZ_X + 0.1, CAP_Y + 20.0, RZ_X + 1.9, rz_bottom - 0.2)
+cz_tap = rz_bottom
+stack(RZ_X + 1.0, cz_tap, "m1", "m5")
+rect("m5", RZ_X + 0.5, cz_tap - 1.6, RZ_X + 1.5, cz_tap + 0.145)
+rect("topvia1", RZ_X + 0.79, cz_tap - 1.31, RZ_X + 1.21, cz_tap - 0.89)
+rect("topmetal1", RZ_X + 0.1, CAP_Y + 20.0, RZ_X + 1.9, cz_tap - 0.2)
 
 layout.write(output)
