@@ -157,7 +157,7 @@ rect("tgo", X_LEFT - 1.1, -0.4, X_END + 1.1, PMOS_TOP + 1.1)
 
 # input pair, rows of D A B B A D over D B A A B D; A is M1 (inn, mir), B is M2 (inp, o1)
 ROW_LOW, ROW_HIGH = 4.2, 21.9
-PAIR_FINGER = 12.5
+PAIR_FINGER = 12.5  # a quarter of M1 and M2 (50u/1u), one finger to a unit
 pair_order = {ROW_LOW: "DBAABD", ROW_HIGH: "DABBAD"}
 gate_bus = {ROW_LOW: {"inp": 2.2, "inn": 3.0}, ROW_HIGH: {"inp": 35.6, "inn": 36.4}}
 drain_bus = {ROW_LOW: {"tail": 17.3, "mir": 18.1, "o1": 18.9}, ROW_HIGH: {"o1": 19.7, "mir": 20.5, "tail": 21.3}}
@@ -168,7 +168,7 @@ TRACK_O1, TRACK_INP = pair_right + 0.7, pair_right + 1.4
 for row, order in pair_order.items():
     side = "top" if row == ROW_HIGH else "bottom"
     for position, kind in enumerate(order):
-        unit = Mos("nmosHV", X_PAIR + position * PAIR_PITCH, row, PAIR_FINGER, 1.0)
+        unit = Mos("nmosHV", X_PAIR + position * PAIR_PITCH, row, PAIR_FINGER, 1.0)  # dummies match the units
         bar = unit.gates(side)
         centre = sum(unit.gate(0)) / 2
         if kind == "D":
@@ -205,7 +205,7 @@ label("m3", "inp", TRACK_INP, 0.2)
 # tail source and the nb reference, left of the pair
 NB_BUS, VSS_LEFT_BUS, NB_LEFT_BUS = 1.4, 18.1, 18.9
 TRACK_NB, TRACK_PDA = 8.0, 1.3
-m5 = Mos("nmosHV", 2.0, ROW_LOW, 12.0, 2.0, 2)
+m5 = Mos("nmosHV", 2.0, ROW_LOW, 12.0, 2.0, 2)  # M5, 24u/2u in two fingers as in the schematic
 bar = m5.gates("bottom")
 vwire("m1", (m5.gate(0)[0] + m5.gate(1)[1]) / 2, NB_BUS, bar, 0.26)
 via("m1", (m5.gate(0)[0] + m5.gate(1)[1]) / 2, NB_BUS)
@@ -213,7 +213,7 @@ m5.strap([1], drain_bus[ROW_LOW]["tail"])
 m5.strap([0, 2], VSS_LEFT_BUS)
 hwire("m2", m5.stripe(1) - 0.15, TRACK_TAIL + 0.15, drain_bus[ROW_LOW]["tail"])
 
-mnb = Mos("nmosHV", 2.0, 19.5, 4.0, 2.0)
+mnb = Mos("nmosHV", 2.0, 19.5, 4.0, 2.0)  # Mnb, 4u/2u reference diode
 bar = mnb.gates("top")
 mnb.strap([0], VSS_LEFT_BUS)
 mnb.strap([1], NB_LEFT_BUS)
@@ -221,7 +221,7 @@ via("m1", sum(mnb.gate(0)) / 2, bar)
 hwire("m2", sum(mnb.gate(0)) / 2 - 0.15, TRACK_NB + 0.15, bar)
 via("m2", TRACK_NB, bar)
 
-mpdnb = Mos("nmosHV", 5.3, 19.5, 2.0, 0.45)
+mpdnb = Mos("nmosHV", 5.3, 19.5, 2.0, 0.45)  # Mpdnb, minimum-length clamp
 bar = mpdnb.gates("top")
 mpdnb.strap([0], VSS_LEFT_BUS)
 mpdnb.strap([1], NB_LEFT_BUS)
@@ -240,7 +240,7 @@ via("m2", TRACK_NB, NB_BUS)
 # second-stage sink, right of the pair
 OUT_LOW_BUS, VSS_RIGHT_BUS = 20.8, 21.6
 TRACK_OUT = X_END - 0.4
-m7 = Mos("nmosHV", X_RIGHT, ROW_LOW, 16.0, 2.0, 8)
+m7 = Mos("nmosHV", X_RIGHT, ROW_LOW, 16.0, 2.0, 8)  # M7, 128u/2u in eight fingers
 bar = m7.gates("bottom")
 for index in (1, 3, 5, 7):
     x = sum(m7.gate(index)) / 2
@@ -259,11 +259,9 @@ label("m1", "VSS", X_LEFT + 0.4, 0.4)
 # pmos mirror over the pair, D M3 M4 M4 M3 D
 MIR_BUS, O1_BUS = 41.6, 42.4
 PMOS_ROW = 43.2
-mirror_gate = None
 for position, kind in enumerate("DABBAD"):
-    unit = Mos("pmosHV", X_PAIR + position * PAIR_PITCH, PMOS_ROW, 15.0, 1.0)
+    unit = Mos("pmosHV", X_PAIR + position * PAIR_PITCH, PMOS_ROW, 15.0, 1.0)  # half of M3 or M4 (30u/1u)
     bar = unit.gates("top")
-    mirror_gate = bar
     if kind == "D":
         tie = X_PAIR - 1.6 + 0.5 if position == 0 else X_RIGHT - 1.8 + 0.5
         rect("m1", min(tie, unit.stripe(0) - 0.08), min(unit.y, bar - 0.13),
@@ -273,7 +271,7 @@ for position, kind in enumerate("DABBAD"):
     unit.strap([1], MIR_BUS if kind == "A" else O1_BUS)
     centre = sum(unit.gate(0)) / 2
     via("m1", centre, bar)
-MIRROR_GATE_BUS = mirror_gate
+MIRROR_GATE_BUS = bar
 rect("psd", X_PAIR - 0.18, PMOS_ROW - 0.4, pair_right + 0.18, PMOS_ROW + 15.4)
 hwire("m2", TRACK_MIR - 0.15, X_PAIR + 4 * PAIR_PITCH + 0.99, MIRROR_GATE_BUS)
 via("m2", TRACK_MIR, MIRROR_GATE_BUS)
@@ -286,7 +284,7 @@ via("m2", TRACK_O1, O1_BUS)
 # bias mirror: fingers 1 and 2 are Mpb (ib), finger 3 is Mpm (nb)
 IB_BUS, NB_TOP_BUS = 41.6, 42.4
 TRACK_IB = 1.3
-bias = Mos("pmosHV", 2.0, PMOS_ROW, 14.0, 2.0, 3)
+bias = Mos("pmosHV", 2.0, PMOS_ROW, 14.0, 2.0, 3)  # Mpb 28u/2u and Mpm 14u/2u share gate and source
 bar = bias.gates("top")
 bias.strap([0, 2], PMOS_BOTTOM + 0.5, to_bus=False)
 bias.strap([1], IB_BUS)
@@ -301,7 +299,7 @@ vwire("m3", TRACK_NB, NB_BUS, NB_TOP_BUS)
 hwire("m2", TRACK_NB - 0.15, bias.stripe(3) + 0.15, NB_TOP_BUS)
 via("m2", TRACK_NB, NB_TOP_BUS)
 
-mpdib = Mos("pmosHV", 2.0, 59.6, 2.0, 0.45)
+mpdib = Mos("pmosHV", 2.0, 59.6, 2.0, 0.45)  # Mpdib, minimum-length clamp
 bar_pdib = mpdib.gates("bottom")
 mpdib.strap([0], PMOS_TOP - 0.5, to_bus=False)
 mpdib.strap([1], 63.2)
@@ -315,7 +313,7 @@ label("m1", "VDDA", X_LEFT + 0.5, PMOS_BOTTOM + 0.5)
 
 # second stage
 OUT_HIGH_BUS = 41.6
-m6 = Mos("pmosHV", X_RIGHT, PMOS_ROW, 20.0, 0.5, 20)
+m6 = Mos("pmosHV", X_RIGHT, PMOS_ROW, 20.0, 0.5, 20)  # M6, 400u/0.5u in twenty fingers
 o1_gate = m6.gates("top")
 m6.strap(m6.evens(), PMOS_BOTTOM + 0.5, to_bus=False)
 m6.strap(m6.odds(), OUT_HIGH_BUS)
@@ -329,11 +327,11 @@ via("m2", TRACK_O1, o1_gate)
 label("m3", "out", TRACK_OUT, 30.0)
 
 # clamps on o1 and out
-mpdout = Mos("pmosHV", 48.4, PMOS_ROW + 2.0, 2.0, 0.45)
+mpdout = Mos("pmosHV", 48.4, PMOS_ROW + 2.0, 2.0, 0.45)  # Mpdout, minimum-length clamp
 bar_pdout = mpdout.gates("top")
 mpdout.strap([0], PMOS_BOTTOM + 0.5, to_bus=False)
 mpdout.strap([1], OUT_HIGH_BUS)
-mpdo1 = Mos("pmosHV", 48.4, 59.6, 2.0, 0.45)
+mpdo1 = Mos("pmosHV", 48.4, 59.6, 2.0, 0.45)  # Mpdo1, minimum-length clamp
 bar_pdo1 = mpdo1.gates("bottom")
 mpdo1.strap([0], PMOS_TOP - 0.5, to_bus=False)
 mpdo1.strap([1], o1_gate)
@@ -355,18 +353,19 @@ for bar in (bar_pdout, bar_pdo1):
     via("m2", TRACK_PDAB_RIGHT, bar)
 label("m3", "pdab", TRACK_PDAB_LEFT, PDAB_LINE - 1.0)
 
-# nulling resistor and Miller capacitor
-CAP_X, CAP_Y = X_END + 2.5, 6.0
-place("cmim", CAP_X, CAP_Y, w="31.62u", l="31.62u")
-RZ_X, RZ_Y = CAP_X + 1.0, CAP_Y + 31.62 + 12.0
-place("rppd", RZ_X, RZ_Y, w="2u", l="5.9u")
+# Cc sits over the sink and its substrate ring, which couple to its bottom plate (out) only
+CAP_X, CAP_Y = X_RIGHT - 0.9, 1.6
+place("cmim", CAP_X, CAP_Y, w="31.62u", l="31.62u")  # Cc, 1.5 pF
+RZ_X, RZ_Y = X_END + 3.5, 56.0
+place("rppd", RZ_X, RZ_Y, w="2u", l="5.9u")  # Rz, 800 ohm
 
-# out onto the bottom plate through a Metal5 tab
+# out onto the bottom plate through a Metal5 tab clear of the MIM
 OUT_TAP = 30.0
+TAB_X = CAP_X - 1.0
 stack(TRACK_OUT, OUT_TAP, "m3", "m4")
-hwire("m4", TRACK_OUT - 0.15, CAP_X - 1.2 + 0.15, OUT_TAP)
-stack(CAP_X - 1.2, OUT_TAP, "m4", "m5")
-hwire("m5", CAP_X - 1.5, CAP_X, OUT_TAP, 1.0)
+hwire("m4", TAB_X - 0.15, TRACK_OUT + 0.15, OUT_TAP)
+stack(TAB_X, OUT_TAP, "m4", "m5")
+hwire("m5", TAB_X - 0.3, CAP_X - 0.3, OUT_TAP, 1.0)
 
 # o1 into the top of Rz
 rz_top = RZ_Y + 5.9 + 0.28
