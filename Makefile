@@ -14,7 +14,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 all: build
 	signoff sim signoff/dsm.toml modulator --corner $(CORNER)
 
-LAYOUTS := int1_sc
+LAYOUTS := ota1 int1_sc
 
 build: build/dsm_seq.spice $(LAYOUTS:%=build/gds/%.gds)
 

@@ -20,9 +20,11 @@ def test_other_cards_are_kept():
     assert convert(text) == text
 
 
-def test_committed_bench_cells_are_current():
-    committed = (ROOT / "benches" / "int1_charge_cells.spice").read_text()
-    assert committed == render(["ls_up_clk", "clkgen", "int2_sc"], ROOT)
+@pytest.mark.parametrize("name, cells", [("int1_charge_cells", ["ls_up_clk", "clkgen", "int2_sc"]),
+                                         ("ota1_alone_cells", ["bias"])])
+def test_committed_bench_cells_are_current(name, cells):
+    committed = (ROOT / "benches" / f"{name}.spice").read_text()
+    assert committed == render(cells, ROOT)
 
 
 def test_missing_cell_fails():
