@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation, and the findings below were worked
-into it. A second reading of the plan and the specification added cases C1 to C3. The table gives each failing
+into it. A second reading of the plan and the specification added cases C1 to C3, and a review of the first
+landing and of the plan for the corners and the drawn leaves added R12 to R21. The table gives each failing
 case, its severity, the fix or the reason for none, and the test or run that covers it. A run that has not been
 made yet is marked as such. Figures name their runs in the README and the documents cited.
 
@@ -29,12 +30,12 @@ made yet is marked as such. Figures name their runs in the README and the docume
      - serious
      - The bias start-up conducts into the power-down clamps at ff, 125 C, 3.6 V, five times the 2 uA limit.
      - pda holds the sense node at its started level and opens a switch in series with the injector. The weak sense pull-up (0.45/200 um) still draws 0.1 to 0.4 uA while the bias runs, and nothing in power-down.
-     - pd_current at ff, 125 C, 3.6 V prints the start-up branch current (2.3 pA) beside the supply currents (0.018 uA on VDDA). startup runs at both ramps at every corner. The modulator's wake-up shows the gated start-up firing at tt and ff_cold; its runs at ss_cold and ss_hot stop in ngspice.
+     - pd_current at ff, 125 C, 3.6 V prints the start-up branch current (2.3 pA) beside the supply currents (0.018 uA on VDDA). startup runs at both ramps at every corner. The modulator's wake-up shows the gated start-up firing at all four corners (README, results of the final CI run).
    * - R4
      - serious
      - A record opened a fixed 32 clocks after PD falls reads -6.58 dBFS, and the raw one-period bin carries the change of v1, up to 0.37 dB.
      - Bits on the falling CLK edges after READY, a sinc2 filter of two 16-tap boxcars, and the one-period component divided by the filter's gain.
-     - tests/test_bitstream.py: -6.02 +/- 0.05 dBFS on the ideal bitstream of the failing case, and a record shifted one bit or shorter than 286 bits raises. tone in the modulator bench: -6.01 dBFS at tt and -6.02 dBFS at ff_cold; the runs at ss_cold and ss_hot stop in ngspice and stay open.
+     - tests/test_bitstream.py: -6.02 +/- 0.05 dBFS on the ideal bitstream of the failing case, and a record shifted one bit or shorter than 286 bits raises. tone in the modulator bench at all four corners (README, results of the final CI run).
    * - R5
      - serious
      - OTA1 phase margin about 54 degrees at ff_cold with the extracted M6 gate on the first-stage node.
@@ -59,12 +60,12 @@ made yet is marked as such. Figures name their runs in the README and the docume
      - minor
      - With VDDA up and VDDD down the level shifters settle at random, and VDDA current ranges from leakage to 410 uA.
      - A weak pull-up sets the default state, so a missing VDDD reads as power-down and reset and the clock as low. A pull-down cannot flip the core, so the plan's pull-down was not used.
-     - ls_up_timing prints the outputs of a shifter whose VDDD is at 0 V, held by project rows. The supply-sequencing runs are in doc/power_up.rst; the 100 us ramp is not run yet.
+     - ls_up_timing prints the outputs of a shifter whose VDDD is at 0 V, held by project rows. The supply-sequencing runs with 1 us and 100 us ramps at ff, 125 C and ss, -40 C are in doc/crossings.rst.
    * - R10
      - minor
      - pda waited for the synchroniser, up to 780 ns.
      - pda_lv follows PD through one buffer.
-     - The modulator bench drops PD 1 ns after a rising edge and prints bias_us and ota1_us (0.22 us and 0.58 us at tt, 0.23 us and 0.58 us at ff_cold); the runs at ss_cold and ss_hot stop in ngspice.
+     - The modulator bench drops PD 1 ns after a rising edge and prints bias_us and ota1_us at all four corners, with the 2 us stretch rows (README, results of the final CI run).
    * - R11
      - minor
      - The noise budget counted the OTA's share twice and hid its flicker noise.
@@ -85,3 +86,53 @@ made yet is marked as such. Figures name their runs in the README and the docume
      - A rectangular window over a non-periodic bitstream leaves (v1[end] - v1[start])/a1 in every low bin and caps the SNDR near 58 dB.
      - The SNDR code removes the mean, applies a Hann window, takes bins 28 to 30 as the tone and corrects for the window's noise bandwidth.
      - Not built yet: the rule is part of the model's entry on the pending list.
+   * - R12
+     - serious
+     - A whole-macro clock cost 12.5 s of CPU, two thirds in the sequencer's standard cells, CI took 66 minutes on eight cores, and the modulator stopped in the standard cells' models at ss_cold and ss_hot.
+     - The long runs co-simulate the sequencer's gate netlist in Icarus through d_cosim, behind bridges whose delay, edges, drive resistance and pin loads come from the corner's Liberty (benches/cosim.py). Every analog block stays transistors.
+     - The modulator completes at every corner with the co-simulated sequencer (doc/simulation_time.rst gives the CPU a clock). CI's wall and CPU minutes are recorded in doc/simulation_time.rst.
+   * - R13
+     - serious
+     - Counting the sequencer's VDDD current with a full-length transistor deck would undo R12 and bring the stops back.
+     - At tt the modulator bench runs a short deck of the sequencer's standard cells with the run's own CLK, PD and decisions, over 16 clocks after READY, and adds its current to the active power.
+     - modulator at tt prints sequencer_ua and sequencer_cpu_s beside power_mw.
+   * - R14
+     - serious
+     - The hand sizing was not checked at the slow corner, and gm6 is about 8 gm1, under the zero condition.
+     - doc/ota1_sizing.rst has the ss_hot column of hand against simulated figures, and states that the nulling resistor meets the zero condition (Rz above 1/gm6 at every corner), so M6 and M7 are not resized.
+     - ota1_op and ota1_ac at tt, ss_hot and ff_cold, named in doc/ota1_sizing.rst.
+   * - R15
+     - serious
+     - A circuit fault that patches only the schematic of a drawn leaf is not simulated once the extraction is.
+     - The OTA1 compensation fault patches layout/ota1.py and cells/ota1.spice together, and the fault's build rebuilds the GDS.
+     - ``signoff run signoff/dsm.toml --only faults`` catches it at ota1_pm on the extraction (52.9 degrees at ff_cold). The model fault is not built yet.
+   * - R16
+     - minor
+     - The capacitor ratio of the extracted int1_sc reads 1/4 by construction, so a row on it cannot fail.
+     - The leaf's row is the charge that the switches and phases deliver per clock into a summing node held at VCM, referred to the input (int1_charge, +/- 0.5 mV).
+     - signoff/int1_sc.toml on the extraction at every corner, and its layout fault (a phase branch under the top-plate track), which that row catches.
+   * - R17
+     - serious
+     - PD rising while CLK is high, with CLK then held high, leaves clka_lv high through the clock gate's latch, and ls_up_clk draws about 2 uA.
+     - clka_lv = GCLK AND NOT PD.
+     - The project row pd_current_parked at ff, 3.6 V, 125 C reads 0.018 uA, against 1.49 uA on a copy with the clock gate alone. The seq_bench case is not built yet.
+   * - R18
+     - minor
+     - Co-simulation bridges would let the sequencer drive pda_lv low during the supply ramp.
+     - The bench raises PD before VDDD, as the macro requires, and the bridges of pda_lv and rsta_lv rest high while their input is undefined, those of the other outputs low.
+     - The cross-check run at tt compares READY's edge, the wake-up and the bits against the transistor sequencer (doc/simulation_time.rst).
+   * - R19
+     - serious
+     - A rectangular window caps the model's SNDR near 58 dB.
+     - Mean removed, Hann window, tone in bins 28 to 30, noise corrected for the window's noise bandwidth.
+     - Not built yet: the model is on the pending list.
+   * - R20
+     - serious
+     - OTA1's white noise counted only inside the band, while the integrator samples it over about 23 MHz.
+     - The white part is injected each clock with its density times the noise bandwidth; only flicker is integrated over the band.
+     - Not built yet: the model and the OTA1 .noise run are on the pending list.
+   * - R21
+     - serious
+     - The agreement replay misses the peak swing by more than 10 % without the first integrator's effective offset.
+     - The replay takes the effective offset of int1_sc with ota1 from a short run at the same corner.
+     - Not built yet: the model and swing_error_pct are on the pending list.

@@ -135,4 +135,8 @@ cell alone, powered down after running at ff, 3.6 V and 125 C, stopped the same 
 start-up's weak pull-up (one 0.45/200 um PMOS whose gate is pda) or shortening it to 20 um cured it, while
 TMAX 1 ns, reltol=2e-4 and cshunt did not. One device of 50 um length still stopped and one of 40 um ran. The
 compiled PSP103 model fails to converge on a very long channel whose gate moves fast. The pull-up is now ten
-0.45/20 um devices in series, the same 200 um of channel.
+0.45/20 um devices in series, the same 200 um of channel. The stack starts the bias more slowly than the single
+device did: after a 1 us VDDA ramp at tt the bias settles in 1.07 us instead of 0.14 us
+(``signoff sim signoff/dsm.toml startup --corner tt``), and tying each device's body to its source changed
+nothing, so the difference lies in the long device's model rather than in body effect. The wake-up stays well
+inside the 5 us rows.

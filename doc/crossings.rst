@@ -1,0 +1,84 @@
+Crossings of the ranges
+=======================
+
+The four sign-off corners pair slow devices with the low supplies and fast devices with the high ones. The
+crossings below take the other pairings that the specification's ranges allow, and each block's shortest bench
+runs once at each of them. They are defined in crossings/corners.toml, which crossings/crossings.toml and
+crossings/int1_sc.toml add to the macro's and int1_sc's own configurations, and ``make crossings`` runs them
+(it runs outside CI).
+
+============== ======= ======= ====== ====== =========== =============================================
+Corner         Process VDDA    VDDD   Temp   Passives    Reason
+============== ======= ======= ====== ====== =========== =============================================
+ss_cold_hv     ss      3.6 V   1.08 V -40 C  wcs         the level shifters' worst supply pair, cold
+ss_hot_hv      ss      3.6 V   1.08 V 125 C  wcs         the level shifters' worst supply pair, hot
+ff_hot_lv      ff      3.0 V   1.32 V 125 C  bcs         fast devices at the low analog supply, hot
+ff_cold_lv     ff      3.0 V   1.32 V -40 C  bcs         fast devices at the low analog supply, cold
+tt_passives_bcs tt     3.3 V   1.2 V  27 C   bcs         typical devices, low resistors and capacitors
+tt_passives_wcs tt     3.3 V   1.2 V  27 C   wcs         typical devices, high resistors and capacitors
+ff_hot         ff      3.6 V   1.32 V 125 C  bcs         supply sequencing at the power-down row's point
+============== ======= ======= ====== ====== =========== =============================================
+
+Blocks
+------
+
+``signoff sim crossings/crossings.toml ota1_ac ota2_ac ota1_offset comp_offset startup clkgen_timing
+ls_up_timing --corner ss_cold_hv,ss_hot_hv,ff_hot_lv,ff_cold_lv,tt_passives_bcs,tt_passives_wcs --samples 0``,
+on the schematics, and ``signoff sim crossings/int1_sc.toml int1_charge --corner ...`` on the extracted int1_sc.
+ota1_offset and comp_offset run without mismatch here, so they show the systematic offset only. Every row holds
+at every crossing.
+
+================================ =========== =========== =========== =========== =========== =========== ============
+Figure                           ss_cold_hv  ss_hot_hv   ff_hot_lv   ff_cold_lv  tt_pass_bcs tt_pass_wcs Limit
+================================ =========== =========== =========== =========== =========== =========== ============
+OTA1 gain (dB)                   85.96       85.13       83.99       85.15       85.29       85.53       60 min
+OTA1 unity-gain frequency (MHz)  22.34       20.33       29.47       32.01       30.88       21.28       15 min
+OTA1 phase margin (deg)          69.3        68.9        62.4        62.7        62.8        68.8        55 min
+OTA2 phase margin (deg)          73.6        73.3        67.7        67.9        68.0        73.1        55 min
+OTA1 offset, no mismatch (mV)    0.80        1.13        1.43        1.01        1.05        0.95        \-
+Comparator offset, no mismatch   2.13        1.13        1.63        2.63        1.63        1.63        \-
+(mV)
+Bias settling, 1 us ramp (us)    0.67        1.47        1.74        0.86        1.09        1.03        5 max
+Bias settling, 100 us ramp (us)  0           0           0           0           0           0           5 max
+ib1 after the ramp (uA)          8.01        11.19       14.36       10.20       11.96       8.82        5 to 20
+Non-overlap gap (ns)             3.72        5.98        6.33        3.80        4.61        4.61        2 min
+Dead time of a phase (ns)        6.74        11.32       12.27       7.20        8.76        8.86        20 max
+ls_up rise / fall delay (ns)     3.43 / 2.25 4.87 / 3.10 4.35 / 2.63 2.87 / 1.69 3.57 / 2.14 3.70 / 2.26 \-
+ls_up_clk duty-cycle error (%)   0.24        0.45        0.53        0.31        0.37        0.39        \-
+ls_up output, VDDD at 0 V (V)    3.6         3.6         3.0         3.0         3.3         3.3         2.5 min
+ls_up_clk output, VDDD at 0 V    0.00        0.00        0.00        0.00        0.00        0.00        0.3 max
+(V)
+int1_sc charge per clock (mV)    0.099       -0.008      -0.026      0.022       0.042       0.057       +/- 0.5
+================================ =========== =========== =========== =========== =========== =========== ============
+
+The level shifters flip at both ss points with VDDD 1.08 V against VDDA 3.6 V, the worst pair of design review
+finding R7. The delay through ls_up is longest at ss_hot_hv (4.9 ns), well inside the 20 ns of dead time the
+clock generator allows. The bias current is highest at ff_hot_lv (14.4 uA), where it also settles slowest after
+a fast ramp (1.7 us).
+
+Supply sequencing
+-----------------
+
+``signoff sim crossings/crossings.toml power_up --corner ff_hot,ss_cold --at vddd_first=0 --at ramp_us=1,100``
+ramps VDDA with VDDD at 0 V, brings VDDD up 1 us after VDDA is in range, and drops PD 1 us later.
+``... --at vddd_first=1 --at ramp_us=1`` brings VDDD up first with PD high. The sequencer runs on its
+standard-cell transistors here.
+
+========== ========== ======= ============= =========== ======== ======== ========= ==========
+Corner     Order      Ramp    VDDA, VDDD at pda, rst    clka     VDDA, PD READY    Status
+                              0 V (uA)      (V)         (V)      high (uA) edge
+========== ========== ======= ============= =========== ======== ======== ========= ==========
+ff_hot     VDDA first 1 us    0.020         3.6, 3.6    5e-7     0.017    \-        stopped
+ff_hot     VDDA first 100 us  0.017         3.6, 3.6    5e-7     0.016    \-        stopped
+ss_cold    VDDA first 1 us    0.0025        3.0, 3.0    2e-10    0.00069  32        complete
+ss_cold    VDDA first 100 us  0.00074       3.0, 3.0    2e-10    0.00039  32        complete
+ff_hot     VDDD first 1 us    \-            \-          \-       0.021    32        complete
+ss_cold    VDDD first 1 us    \-            \-          \-       0.0038   32        complete
+========== ========== ======= ============= =========== ======== ======== ========= ==========
+
+With VDDD missing, the core reads power-down and reset and holds the analog clock low, and VDDA carries
+leakage only, at most 0.020 uA against the 2 uA of the power-down row. Both runs at ff_hot with VDDA first
+stopped with "timestep too small" after PD fell (at 8.0 us and 105.5 us), while the sequencer counted on its
+standard-cell transistors, so their wake-up is not shown. The figures before PD falls were measured before the
+stop. This is the stop of the kit's compiled standard-cell models at clock edges described in doc/failures.rst.
+The run with VDDD first at the same corner completed and raised READY on the 32nd edge.
