@@ -32,6 +32,10 @@ CHECK_CLOCKS = 16
 # is then made once more with a smaller TMAX, which takes another sequence of steps through the same circuit.
 TMAX = (10e-9, 5e-9)
 OPTIONS = "reltol=2e-4"
+# Any XSPICE device makes ngspice cut trtol from its default of 7 to 1 for the whole circuit, which nearly doubles
+# the time points. The bridges' outputs are ramps placed by their own breakpoints and need no truncation-error
+# control, so the co-simulated deck keeps the trtol that the transistor deck runs at.
+XSPICE_TRTOL = 7
 RAMP = 100e-9
 SAVED = ["v(dout)", "v(ready)", "v(vcm)", "v(xdut.xcore.ib1)", "v(xdut.xcore.v1)", "i(vdda)", "i(vddd)"]
 FAILURE = re.compile(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small|singular matrix")
@@ -80,6 +84,7 @@ def sequencer_lines(setting, folder):
 
 
 def deck(setting, folder, stop, vin, tmax):
+    control = f"set xtrtol={XSPICE_TRTOL}\n" if setting.sequencer == "cosim" else ""
     return f"""* vineyard-sigma whole macro
 .include "{setting.header}"
 .include "{setting.netlist}"
@@ -110,7 +115,7 @@ cready ready 0 20f
 .save {" ".join(SAVED)}
 .tran 1n {stop:.12g} 0 {tmax:.12g} uic
 .control
-run
+{control}run
 wrdata macro.txt {" ".join(SAVED)}
 .endc
 .end
