@@ -13,22 +13,17 @@ M6 ib2 n1 VSS VSS sg13_hv_nmos w=10u l=4u ng=2 ; two units, 5 ua
 
 * start-up
 * s rises through the weak m9 while the core is off and turns on the injector m7. once the core runs,
-* m10 holds s near ground and only the 0.1 to 0.4 ua of the m9 stack flows.
+* m10 holds s near ground and only the 0.2 to 0.8 ua of the m9 stack flows.
 M7 p s x VSS sg13_hv_nmos w=0.45u l=4u ; injector, long to hold its pull on p to 5 to 20 ua
 M8 x pdab VSS VSS sg13_hv_nmos w=0.45u l=1u ; opens the injector path in power-down
-* weak pull-up, off in power-down, as ten 20 um devices in series because a single 200 um
+* weak pull-up, off in power-down, as five 20 um devices in series because a single long
 * device stops the transient with "timestep too small" when pda rises
-M9a s pda s1 VDDA sg13_hv_pmos w=0.45u l=20u ; 0.45/200 um in all, 0.1 to 0.4 ua
+M9a s pda s1 VDDA sg13_hv_pmos w=0.45u l=20u ; 0.45/100 um in all, 0.2 to 0.8 ua
 M9b s1 pda s2 VDDA sg13_hv_pmos w=0.45u l=20u
 M9c s2 pda s3 VDDA sg13_hv_pmos w=0.45u l=20u
 M9d s3 pda s4 VDDA sg13_hv_pmos w=0.45u l=20u
-M9e s4 pda s5 VDDA sg13_hv_pmos w=0.45u l=20u
-M9f s5 pda s6 VDDA sg13_hv_pmos w=0.45u l=20u
-M9g s6 pda s7 VDDA sg13_hv_pmos w=0.45u l=20u
-M9h s7 pda s8 VDDA sg13_hv_pmos w=0.45u l=20u
-M9i s8 pda s9 VDDA sg13_hv_pmos w=0.45u l=20u
-M9j s9 pda VDDA VDDA sg13_hv_pmos w=0.45u l=20u
-M10 s n1 VSS VSS sg13_hv_nmos w=5u l=4u ; one unit, outruns m9 about ten times
+M9e s4 pda VDDA VDDA sg13_hv_pmos w=0.45u l=20u
+M10 s n1 VSS VSS sg13_hv_nmos w=5u l=4u ; one unit, outruns the m9 stack about five times
 
 * power-down clamps
 M11 s pda VSS VSS sg13_hv_nmos w=0.45u l=1u ; holds s at its started level

@@ -134,9 +134,76 @@ node n1 (``signoff sim signoff/dsm.toml pd_current --corner ff_cold --at temp=12
 cell alone, powered down after running at ff, 3.6 V and 125 C, stopped the same way, naming pda. Removing the
 start-up's weak pull-up (one 0.45/200 um PMOS whose gate is pda) or shortening it to 20 um cured it, while
 TMAX 1 ns, reltol=2e-4 and cshunt did not. One device of 50 um length still stopped and one of 40 um ran. The
-compiled PSP103 model fails to converge on a very long channel whose gate moves fast. The pull-up is now ten
-0.45/20 um devices in series, the same 200 um of channel. The stack starts the bias more slowly than the single
-device did: after a 1 us VDDA ramp at tt the bias settles in 1.07 us instead of 0.14 us
-(``signoff sim signoff/dsm.toml startup --corner tt``), and tying each device's body to its source changed
-nothing, so the difference lies in the long device's model rather than in body effect. The wake-up stays well
-inside the 5 us rows.
+compiled PSP103 model fails to converge on a very long channel whose gate moves fast. The pull-up first became
+ten 0.45/20 um devices in series, the same 200 um of channel, which started the bias more slowly than the
+single device had: after a 1 us VDDA ramp it settled in 1.07 us at tt instead of 0.14 us
+(``signoff sim signoff/dsm.toml startup --corner tt``), and in the CI run the wake-up at ss_hot took 2.13 us,
+past the 2 us stretch. Tying each device's body to its source changed nothing, so the difference lies in the
+single long device's model rather than in body effect. The pull-up is now five 0.45/20 um devices (100 um), which
+settles in 0.06 us at tt and 0.52 us at ss_hot after the 1 us ramp and draws about 0.4 uA while the bias runs,
+against the 2.5 uA that M10 can sink.
+
+Co-simulated runs took twice the time points
+--------------------------------------------
+
+With the sequencer co-simulated, the whole-macro deck took about 1040 time points a clock against about 570 with
+the sequencer on transistors. ngspice lowers trtol from 7 to 1 for the whole circuit once it holds any XSPICE
+device ("Reducing trtol to 1 for xspice 'A' devices" in the log), and a trtol option in the deck is overridden.
+A replay of the same digital edges through PWL sources, with no XSPICE device, took 373 points a clock at
+trtol 7 and 689 at trtol 1, so the bridges and d_cosim add no points of their own. The co-simulated deck now
+sets ``xtrtol=7``, the trtol that every other bench runs at, and takes about 440 points a clock. While the
+clock starts after PD falls, v1 swings from VDDA to VCM, and on that first swing the two settings differ from a
+fine run (reltol 5e-5, TMAX 0.2 ns) by up to 40 mV at ff_cold. In the converting phases they agree within
+15 uV.
+
+Transient stop as PD falls
+--------------------------
+
+After the bias start-up pull-up became a stack, the co-simulated whole-macro deck at trtol 1 stopped with
+"timestep too small" about 1.5 ns after PD fell, naming vcm (tt, ss_cold, ff_cold, and ss_cold_hv of the
+crossings), and with TMAX 5 ns naming the PD level shifter's inner nodes. trtol 2 and 3 stopped the same way.
+At trtol 7 it ran at every corner. Like the clock-edge stops of the standard cells, it depends on the sequence
+of steps, so trtol 7 avoids it rather than curing it. The dc runs keep their second attempt with TMAX 5 ns.
+
+Unit capacitor off the drawing grid
+-----------------------------------
+
+The first DRC run of int1_sc reported off-grid edges on MIM, Metal5, TopMetal1 and the vias (84 on MIM alone),
+because the 18.257 um unit is no multiple of the 5 nm grid and the cmim PCell drew it as given. The unit is now
+18.26 um (0.5001 pF) in both the layout and the schematic of int1_sc. cells/int2_sc.spice still uses 18.257 um
+and needs the same change once it is drawn.
+
+Via3 end enclosure in int1_sc
+-----------------------------
+
+The Metal3 risers of int1_sc stopped at the centre of their Via3 under the Metal4 tracks, which left the cut's end
+unenclosed (V3.c1). Each riser now runs 0.2 um past its cut.
+
+First DRC run of the OTA1 leaf
+------------------------------
+
+``signoff run signoff/ota1.toml --only drc,lvs`` failed seven KLayout rules while LVS matched. The NWell was drawn
+0.5 um beyond the n-tap ring, but inside thick oxide it must enclose a well tie by 0.62 um (NW.e1), so it is now
+0.8 um. Each PMOS unit of the mirror row brought its own pSD, 0.16 um apart at a 2.2 um pitch against 0.31 um
+(pSD.b), and one pSD rectangle now covers the row. The tap columns beside the dummies were 0.2 um from their
+Activ (Act.b, 0.21 um) and the p-tap's pSD 0.17 um from N+ Activ (pSD.d, pSD.d1, 0.18 um), so the columns moved
+0.4 um outward. A lone Metal2 pad in the pdab via stack was under 0.144 um2 (M2.d) and took the stretched pad of
+the other stacks. The columns' Metal1 stopped 0.2 um short of the ring's and left a notch (M1.b), and now runs
+into the ring.
+
+Schematic cells in the bench of a drawn leaf
+--------------------------------------------
+
+A leaf's own configuration (kind analog) holds its row on the schematic when its bench lists a cell without a
+layout, and a plain include of cells/*.spice fails in ngspice because the kit's MOS models are subcircuits. The
+benches of ota1 and int1_sc therefore include copies of the schematic cells around them (the bias cell, and the
+clock generator, its level shifter and int2_sc) written by scripts/bench_cells.py with each kit MOS card as a
+subcircuit call. A test keeps the committed copies equal to the cells.
+
+Wide pairs counted as violations by the rule script
+---------------------------------------------------
+
+An early version of scripts/rules.py reported a violation for wide Metal1 lines 0.25 um apart. KLayout's
+``EdgePairs.with_distance(0, limit)`` had been matched to its (length, inverse) form, which keeps every pair of
+nonzero distance. The third argument is now given (``with_distance(0, limit, False)``), and the 0.25 um test
+case covers it.

@@ -30,9 +30,5 @@ short bump while VDDD ramps, before the reset of the flip-flops takes hold.
 Other corners
 -------------
 
-Hand runs of the same deck with VDDA first were made on an earlier netlist of the macro (before the
-synchroniser's tie cell was removed and before the wire loads of the CLK and PD routes were added). At ss,
--40 C, 3.0 V and 1.08 V the macro drew 0.0025 uA on VDDA with VDDD at 0 V and 0.00069 uA with VDDD up and PD
-high, and READY rose on the 32nd edge. At ff, 125 C, 3.6 V and 1.32 V it drew 0.020 uA and 0.017 uA, well
-inside the 2 uA limit of power-down, but every run stopped with "timestep too small" at a CLK edge 3 to 4 us
-after PD fell, so its wake-up was not shown. The slow ramp of 100 us was not run.
+The supply-sequencing runs at ff, 3.6 V, 125 C and at ss_cold, with VDDA ramps of 1 us and 100 us and with VDDD
+first, are recorded in doc/crossings.rst.

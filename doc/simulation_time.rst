@@ -1,77 +1,83 @@
 Simulation time
 ===============
 
-The whole-macro benches (modulator, dsm_dc, pd_current and the timing run) simulate every analog cell and the
-sequencer's gate netlist on the kit's standard-cell transistors. The macro holds about 200 sg13_hv devices,
-21 kit capacitors and resistors in the cells, and 446 sg13_lv devices (440 in the 35 standard cells of the
-sequencer and 6 in the level shifters' input inverters). Every device is a PSP103 model compiled with OpenVAF,
-and ngspice evaluates each of them at every Newton iteration of every time point, whether it switches or not.
+The long whole-macro benches (modulator, dsm_dc and the timing run) simulate every analog block on transistors,
+with ota1 and int1_sc as their extractions, and co-simulate the sequencer's synthesised gate netlist
+(build/dsm_seq.v with the kit's Verilog cell models) in Icarus through XSPICE d_cosim. pd_current and the
+power-up runs keep the sequencer on its 440 standard-cell transistors, because there the sequencer's own leakage
+and its behaviour with a supply missing are what the run shows.
+
+Co-simulated sequencer
+----------------------
+
+top/dsm_seq_cosim.spice stands in for build/dsm_seq.spice with the same subcircuit name and ports. An adc_bridge
+reads CLK, PD and d_lv at half the corner's VDDD, d_cosim runs the gate netlist behind the wrapper
+top/dsm_seq_cosim.v (one input and one output vector), and two dac_bridge models drive the outputs at the
+corner's VDDD through the drive resistance of each output's kit cell. benches/cosim.py takes every figure from
+the corner's Liberty (typ_1p20V_25C at tt, slow_1p08V_125C at both ss corners, since the kit has no slow library
+at -40 C, and fast_1p32V_m40C at ff_cold):
+
+================================ =========================================================================
+Bridge figure                    Source
+================================ =========================================================================
+d_cosim delay                    clock buffer sg13g2_buf_4 plus sg13g2_dfrbpq_1 clock to Q, at the smallest
+                                 slew and load (0.23 ns at tt)
+output edge                      the slowest output cell's 20 to 80 % transition at the lightest load,
+                                 stretched to 0 to 100 %
+output resistance                growth of each output cell's 50 % delay between its two lightest loads,
+                                 over ln 2 times the added load, both edges averaged (3.9 to 5.9 kOhm at tt)
+input load                       sum of the Liberty pin capacitances on CLK, PD and d_lv
+adc_bridge delay                 1 ps, since the input cells' delay is part of the d_cosim delay
+================================ =========================================================================
+
+Design review finding R18 asked that the bridges hold power-down and reset through the supply ramp. The bench
+raises PD within 1 ns, before VDDD ramps, as the macro's port rules require, so the sequencer reads PD high from
+its first evaluation. The bridges of pda_lv and rsta_lv rest at VDDD while their input is undefined, and those
+of clka_lv, READY and DOUT at 0 V.
+
+Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit, which nearly doubled the time
+points. The co-simulated decks set ``xtrtol=7``, the value every other bench runs at (doc/failures.rst).
+
+Cross-check against the transistors
+-----------------------------------
+
+``make crosscheck`` (``signoff sim signoff/dsm.toml crosscheck --corner tt``) runs the macro twice from the
+supply ramp through PD falling, READY and 16 clocks of the sine, once with the sequencer on its standard-cell
+transistors and once co-simulated. It was run at trtol 1 in the co-simulated half, before the xtrtol setting, on
+the schematic ota1 with the drawn int1_sc:
+
+=============================== ============= ============= ===========
+Figure                          Transistors   Co-simulated  Difference
+=============================== ============= ============= ===========
+READY rising (ns)               13,478.0      13,477.9      -0.10
+bias_us                         1.311         1.308         -0.003
+ota1_us                         1.366         1.366         0
+Bits after READY (16)           \-            \-            none differ
+CPU (s)                         868           374
+=============================== ============= ============= ===========
+
+Active power
+------------
+
+The co-simulated sequencer draws no current. At tt, where the active power row binds, the modulator bench runs a
+second, short deck of the sequencer's standard-cell transistors with the run's own CLK and PD sources and with
+d_lv driven by the run's own decisions, each 5 ns after the rising edge that made it. Its outputs carry the
+route and the level shifters' input inverters (23 fF) and the pins the route and the bench's 20 fF (40 fF). The
+charge it draws from VDDD over 16 clocks after READY gives the sequencer's current, which is added to the
+co-simulated run's VDDA and VDDD power over the sine (power_mw). The bench prints that deck's current
+(sequencer_ua) and CPU (sequencer_cpu_s) apart. At the other corners the bench prints core_power_mw, the
+power without the sequencer, and no power_mw.
 
 Timing run
 ----------
 
-The timing run is the bench ``timing`` (``benches/macro_run.py timing --clocks 20``): the macro deck of the
-modulator bench, stopped 20 clocks after PD falls, 22.5 clocks in all. It counts the accepted time points and the
-CPU time of the ngspice child process. Both runs below were made with
-``signoff sim signoff/dsm.toml timing --corner tt,ss_cold -j 2`` while six other whole-macro runs shared the
-eight cores, as they do in CI.
+TIMING_PLACEHOLDER
 
-========== =================== =================== ============================================
-Corner     Time points a clock CPU seconds a clock .tran settings
-========== =================== =================== ============================================
-tt         461                 12.5                TSTEP 1 ns, TMAX 10 ns, gear, reltol=2e-4
-ss_cold    463                 11.7                TSTEP 1 ns, TMAX 10 ns, gear, reltol=2e-4
-========== =================== =================== ============================================
+History
+-------
 
-The whole modulator run at tt then took 4,683 s (78 minutes, 14.6 s a clock) with six other runs on the cores
-(``signoff sim signoff/dsm.toml modulator --corner tt``), and the second dsm_dc run at +0.5 of full scale with
-TMAX 5 ns took 2,677 s of CPU. The plan allowed 3 s of CPU a clock. A clock costs four times that, so a modulator run of 321.5 clocks takes
-about 67 minutes of CPU and a dsm_dc run of 193.5 clocks about 40 minutes. The bench minutes are twice these
-figures: 135 for the modulator and 81 for dsm_dc, and 10 for the timing run itself. On eight cores the
-whole-macro runs of CI proceed in parallel, so CI takes somewhat more than one modulator run. CI on a machine of two cores would exceed its limit of 120 minutes. ``bash .ci/run`` on a fresh clone took
-66 minutes on eight cores, 65 of them in the spec check.
-
-Each bench saves only the nodes it measures (nine vectors for the modulator, three for dsm_dc).
-
-Attempts to cut the time
-------------------------
-
-The first timing run, on a first cut with a stand-in comparator and signoff's default options (gear,
-reltol=1e-4) with TMAX 2 ns, gave 688 points and 14.8 s a clock at tt. The attempts below ran a deck of the
-whole macro by hand for 5 us (12.8 clocks, 2.5 of them in power-down) at tt on that first cut, one option
-changed at a time, with eight runs sharing the cores.
-
-====== ========================================================= ============== ============= =======================
-Run    Change                                                    Points a clock CPU s a clock Result
-====== ========================================================= ============== ============= =======================
-A      gear, reltol=1e-4, TMAX 2 ns                              601            12.9          ran
-B      reltol=1e-3                                               339            9.0           ran
-C      KLU solver                                                602            12.1          ran
-D      TMAX 10 ns                                                482            13.6          ran
-E      reltol=1e-3, KLU, TMAX 10 ns                              210            6.6           ran
-F      reltol=1e-3, trtol=10, TMAX 20 ns                         161            6.5           ran
-G      reltol=1e-3, trapezoidal, TMAX 10 ns                      135            5.1           ran
-K      reltol=2e-3, TMAX 10 ns                                   145            5.1           ran
-N      as K, analog core alone with the clock from a source      215            1.5           ran
-KB     as K with bypass=1                                        145            5.9           ran
-I, J   trapezoidal with KLU, trtol or looser abstol and chgtol   \-             \-            timestep too small
-====== ========================================================= ============== ============= =======================
-
-Run N shows that the sequencer's 440 standard-cell devices take about two thirds of the time of a point,
-although they switch only at the clock edges. Bypass, which skips devices whose terminal voltages have not
-changed, made no difference to the compiled models.
-
-With the final cells, every option set looser than reltol=2e-4 stopped with "timestep too small" in some 6 us
-run at one of the corners: at the start of the supply ramp, where the bias starts after PD falls, or at a
-rising CLK edge (reltol=1e-3 and 5e-4 with gear, reltol=1e-3 and 5e-4 trapezoidal, reltol=2e-4 with trtol=30
-or 100). reltol=2e-4 with gear ran 6 us at all four corners. In full runs it still stopped on a rising CLK edge at
-ff_cold (7.2 us), ss_cold (8.0 us), ss_hot (9.2 us) and in dsm_dc at +0.5 of full scale (9.2 us). The 20 fF
-wire loads of the CLK and PD routes carried ff_cold past its stop (doc/failures.rst). For dsm_dc the driver
-reruns a stopped run once with TMAX 5 ns, which takes a different sequence of steps, and prints ``attempts``.
-A modulator run is not made twice, because a second run of about 80 minutes would take CI past its limit, so
-the modulator's rows at ss_cold and ss_hot stay open. The supplies ramp from 0 V in
-100 ns at the start of each run, with PD high, because the operating point of the whole macro did not converge
-at tt, ss_cold or ff_cold.
-
-The 3 s target is out of reach for this netlist in ngspice: each clock holds about twenty switching events, each
-of which needs on the order of twenty time points, and a point of 650 compiled PSP devices costs about 27 ms.
+With the sequencer on its standard-cell transistors, a clock cost 12.5 s of CPU at tt (461 points a clock, gear,
+reltol=2e-4, TMAX 10 ns), two thirds of it in the 440 standard-cell devices, which switch only at clock edges.
+A modulator run took 78 minutes, CI took 66 minutes on eight cores, and the modulator stopped with "timestep
+too small" inside the standard cells' models at ss_cold and ss_hot. Looser options (reltol=1e-3 and 5e-4, KLU,
+trapezoidal integration, larger TMAX, trtol, bypass) either changed little or stopped at some corner.

@@ -22,7 +22,9 @@ cells runs from VDDD (1.08 V to 1.32 V) and reaches the core through hv level sh
 Two delaying integrators (a1 = 1/4 with Cs1 = 1 pF and Ci1 = 4 pF, a2 = 1/2 and a2 b2 = 1/4 with Cs2 = 0.5 pF,
 Cr2 = 0.25 pF and Ci2 = 1 pF) give the noise transfer function (1 - z^-1)^2. Each integrator samples on phase 1
 (CLK high) and integrates on phase 2. Both amplifiers are two-stage Miller OTAs sized by the Allen-Holberg
-procedure (doc/ota1_sizing.rst).
+procedure (doc/ota1_sizing.rst). The first integrator's amplifier (ota1) and its capacitors and switches
+(int1_sc) are drawn with the kit's own device cells, and their extractions are simulated wherever they appear
+(doc/layout.rst).
 
 ## Results
 
@@ -76,30 +78,40 @@ doc/power_up.rst.
 
 PD is the sequencer's only reset. It must be high before VDDD rises and stay high until both supplies are in
 range. The supplies may then come up in either order, because a missing VDDD reads in the core as power-down
-and reset. With PD high the core draws leakage only and the analog clock is stopped.
+and reset. With PD high the core draws leakage only and the analog clock is stopped, also where CLK is held high
+when PD rises.
 
 ## Use
 
 Two commands do all on a fresh machine with the tools below:
 
-    make          # synthesises the sequencer and runs the whole macro at tt, printing its figures
-    make check    # build, unit tests, signoff run on every configuration in signoff/, then the pending list
+    make          # synthesises the sequencer, draws the leaves and runs the whole macro at tt, printing its figures
+    make check    # build, unit tests, own rule checks, signoff run on every configuration in signoff/, pending list
 
-The project needs ngspice 45 with the kit's OSDI models, Yosys with read_slang, GNU make, Python 3 with numpy
-and pytest, the IHP SG13G2 kit under `$PDK_ROOT` (sg13g2_stdcell and the ngspice models), and `signoff`, the
-project's sign-off tool. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
-Rows of the specification that are not met or not built yet are listed in signoff/pending, which `make check`
-prints.
+Longer runs outside CI, whose results the documents record:
+
+    make crosscheck   # the macro at tt with the sequencer on transistors against the co-simulated one
+    make timing       # 20 clocks of the macro at tt and ss_cold, points and CPU seconds a clock
+    make crossings    # each block's shortest bench at the crossings of the ranges (doc/crossings.rst)
+
+The project needs ngspice 45 with the kit's OSDI models and its XSPICE d_cosim with Icarus Verilog (ivlng),
+Icarus Verilog, Yosys with read_slang, KLayout with its Python module, Magic and Netgen (for signoff's LVS and
+extraction), GNU make, Python 3 with numpy and pytest, the IHP SG13G2 kit under `$PDK_ROOT` (sg13g2_stdcell, the
+ngspice models and the KLayout technology with its PCells), and `signoff`, the project's sign-off tool. The last
+line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. Rows of the specification that are not
+met or not built yet are listed in signoff/pending, which `make check` prints.
 
 ## Sources
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block |
-| top/ | the analog core and the macro, with estimated wire loads |
+| layout/ | one KLayout script a drawn leaf, placing the kit's PCells and drawing their wires |
+| top/ | the analog core and the macro, with estimated wire loads, and the sequencer's co-simulation wrapper |
 | rtl/ | the sequencer in SystemVerilog and its constraints |
-| scripts/ | synthesis and the generator of the sequencer's SPICE gate netlist |
-| benches/ | ngspice decks and the whole-macro bench driver |
+| scripts/ | synthesis, the generator of the sequencer's SPICE gate netlist, the own rule measurement, layout pictures |
+| benches/ | ngspice decks, the whole-macro bench driver and the co-simulation bridges |
 | measure/ | measurement code: loop gain, bitstream tone and DC, settling, worst case |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | sizing, design review, simulation time, power-up runs and design failures |
+| signoff/ | the sign-off configurations, the locked limits, the leaves' own limits and the pending list |
+| crossings/ | the corners at the crossings of the ranges, for `make crossings` |
+| doc/ | sizing, layout, crossings, design review, simulation time, power-up runs and design failures |
