@@ -24,7 +24,8 @@ Blocks
 
 ``signoff sim crossings/crossings.toml ota1_ac ota2_ac ota1_offset comp_offset startup clkgen_timing
 ls_up_timing --corner ss_cold_hv,ss_hot_hv,ff_hot_lv,ff_cold_lv,tt_passives_bcs,tt_passives_wcs --samples 0``,
-on the schematics, and ``signoff sim crossings/int1_sc.toml int1_charge --corner ...`` on the extracted int1_sc.
+the first step of ``make crossings`` on commit ee4b1e3, with OTA1 extracted and the other blocks on their
+schematics, and ``signoff sim crossings/int1_sc.toml int1_charge --corner ...`` on the extracted int1_sc.
 ota1_offset and comp_offset run without mismatch here, so they show the systematic offset only. Every row holds
 at every crossing.
 
@@ -32,13 +33,13 @@ at every crossing.
 Figure                           ss_cold_hv  ss_hot_hv   ff_hot_lv   ff_cold_lv  tt_pass_bcs tt_pass_wcs Limit
 ================================ =========== =========== =========== =========== =========== =========== ============
 OTA1 gain (dB)                   85.96       85.13       83.99       85.15       85.29       85.53       60 min
-OTA1 unity-gain frequency (MHz)  22.34       20.33       29.47       32.01       30.88       21.28       15 min
-OTA1 phase margin (deg)          69.3        68.9        62.4        62.7        62.8        68.8        55 min
+OTA1 unity-gain frequency (MHz)  22.78       20.72       30.27       32.88       31.67       21.73       15 min
+OTA1 phase margin (deg)          69.8        69.2        63.0        63.4        63.3        69.3        55 min
 OTA2 phase margin (deg)          73.6        73.3        67.7        67.9        68.0        73.1        55 min
 OTA1 offset, no mismatch (mV)    0.80        1.13        1.43        1.01        1.05        0.95        \-
 Comparator offset, no mismatch   2.13        1.13        1.63        2.63        1.63        1.63        \-
 (mV)
-Bias settling, 1 us ramp (us)    0.67        1.47        1.74        0.86        1.09        1.03        5 max
+Bias settling, 1 us ramp (us)    0.09        0.32        0.49        0.00        0.14        0.08        5 max
 Bias settling, 100 us ramp (us)  0           0           0           0           0           0           5 max
 ib1 after the ramp (uA)          8.01        11.19       14.36       10.20       11.96       8.82        5 to 20
 Non-overlap gap (ns)             3.72        5.98        6.33        3.80        4.61        4.61        2 min
@@ -54,7 +55,7 @@ int1_sc charge per clock (mV)    0.099       -0.008      -0.026      0.022      
 The level shifters flip at both ss points with VDDD 1.08 V against VDDA 3.6 V, the worst pair of design review
 finding R7. The delay through ls_up is longest at ss_hot_hv (4.9 ns), well inside the 20 ns of dead time the
 clock generator allows. The bias current is highest at ff_hot_lv (14.4 uA), where it also settles slowest after
-a fast ramp (1.7 us).
+a fast ramp (0.49 us).
 
 Supply sequencing
 -----------------

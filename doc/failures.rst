@@ -139,9 +139,17 @@ ten 0.45/20 um devices in series, the same 200 um of channel, which started the 
 single device had: after a 1 us VDDA ramp it settled in 1.07 us at tt instead of 0.14 us
 (``signoff sim signoff/dsm.toml startup --corner tt``), and in the CI run the wake-up at ss_hot took 2.13 us,
 past the 2 us stretch. Tying each device's body to its source changed nothing, so the difference lies in the
-single long device's model rather than in body effect. The pull-up is now five 0.45/20 um devices (100 um), which
-settles in 0.06 us at tt and 0.52 us at ss_hot after the 1 us ramp and draws about 0.4 uA while the bias runs,
+single long device's model rather than in body effect. Five 0.45/20 um devices (100 um) restored the speed,
+settling in 0.06 us at tt and 0.52 us at ss_hot after the 1 us ramp, and draw about 0.4 uA while the bias runs,
 against the 2.5 uA that M10 can sink.
+
+Both stacks had pda on every gate, so in power-down their inner nodes floated between off devices, and the
+power-up runs at ss_cold (``signoff sim crossings/crossings.toml power_up --corner ss_cold --at vddd_first=0``)
+then stopped with "timestep too small" 1.7 ns after PD fell, naming vcm, as the co-simulated runs at trtol 1 had.
+Only the device at the supply end is now switched by pda, and the other four have their gates at VSS, so in
+power-down the stack's nodes follow s, which M11 holds at ground, and no long gate moves. The same power-up deck
+then ran through PD falling, and the pd_current case with pda rising still runs
+(``signoff sim signoff/dsm.toml pd_current --corner ff_cold --at temp=125 --at parked=1``: 0.019 uA).
 
 Co-simulated runs took twice the time points
 --------------------------------------------

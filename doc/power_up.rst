@@ -15,16 +15,16 @@ READY rises, and, with VDDA first, the VDDA current and the core's pda, rst and 
 Results at tt
 -------------
 
-``signoff sim signoff/dsm.toml power_up --corner tt --at vddd_first=0,1 -j 2``:
+``signoff sim signoff/dsm.toml power_up --corner tt --at vddd_first=0,1 -j 2`` on commit ee4b1e3:
 
 ============= ============= ============= ============== ========== ===========
 Order         ready_early_v ivdda_pd_ua   ivdda_alone_ua ready_edge pd_to_ready
 ============= ============= ============= ============== ========== ===========
-VDDD first    0.086         0.0048        \-             32         12.499 us
-VDDA first    0.088         0.00086       0.0033         32         12.499 us
+VDDD first    0.083         0.0060        \-             32         12.499 us
+VDDA first    0.086         0.0011        0.0041         32         12.499 us
 ============= ============= ============= ============== ========== ===========
 
-With VDDA first and VDDD at 0 V, pda and rst read 3.3 V and clka 9 nV. The READY figure before PD falls is a
+With VDDA first and VDDD at 0 V, pda and rst read 3.3 V and clka 1 nV. The READY figure before PD falls is a
 short bump while VDDD ramps, before the reset of the flip-flops takes hold.
 
 Other corners

@@ -43,18 +43,22 @@ Cross-check against the transistors
 
 ``make crosscheck`` (``signoff sim signoff/dsm.toml crosscheck --corner tt``) runs the macro twice from the
 supply ramp through PD falling, READY and 16 clocks of the sine, once with the sequencer on its standard-cell
-transistors and once co-simulated. It was run at trtol 1 in the co-simulated half, before the xtrtol setting, on
-the schematic ota1 with the drawn int1_sc:
+transistors and once co-simulated, on commit ee4b1e3:
 
 =============================== ============= ============= ===========
 Figure                          Transistors   Co-simulated  Difference
 =============================== ============= ============= ===========
-READY rising (ns)               13,478.0      13,477.9      -0.10
-bias_us                         1.311         1.308         -0.003
-ota1_us                         1.366         1.366         0
+READY rising (ns)               13,478        13,477        -0.19
+bias_us                         0.482         0.484         0.002
+ota1_us                         0.584         0.584         0
 Bits after READY (16)           \-            \-            none differ
-CPU (s)                         868           374
+CPU (s)                         728           199
 =============================== ============= ============= ===========
+
+READY is printed to six digits, and the difference comes from the unrounded times. The co-simulated READY
+rises 0.19 ns early against a period of 390.6 ns. An earlier run of the same comparison, at trtol 1 in the co-simulated
+half and with the first stack of the bias start-up, gave the same bits, a READY shift of -0.10 ns and bias_us
+within 3 ns.
 
 Active power
 ------------
@@ -71,7 +75,28 @@ power without the sequencer, and no power_mw.
 Timing run
 ----------
 
-TIMING_PLACEHOLDER
+``make timing`` runs the bench ``timing`` (``benches/macro_run.py timing --clocks 20``), the modulator's deck
+stopped 20 clocks after PD falls, 22.5 clocks in all, and counts the accepted time points and the CPU of the
+ngspice child. Both runs below were made with ``make timing`` on commit ee4b1e3 while up to seven other simulations
+shared the eight cores.
+
+========== =================== =================== ============================================
+Corner     Time points a clock CPU seconds a clock .tran settings
+========== =================== =================== ============================================
+tt         444                 3.16                TSTEP 1 ns, TMAX 10 ns, gear, reltol=2e-4,
+                                                   xtrtol=7
+ss_cold    447                 2.78                the same
+========== =================== =================== ============================================
+
+In the final CI run (``bash .ci/run`` on commit ee4b1e3, eight cores, every whole-macro run in parallel) a
+modulator run of 321.5 clocks took 1,217 to 1,303 s of CPU (3.8 to 4.1 s a clock, the power-down clocks
+included), the sequencer's transistor deck at tt 95 s more, and a dsm_dc run of 193.5 clocks 790 to 816 s. The
+bench minutes are 60 for the modulator and for dsm_dc, at least twice these figures, which leaves room for the
+slower cores of a smaller machine and for the second attempt of a dc run. The whole CI run took 25.4 minutes of
+wall time and 133 minutes of CPU (user and system of ``.ci/run``), so a machine of two cores needs about 70
+minutes.
+
+Each bench saves only the nodes it measures (seven vectors for the modulator and dsm_dc).
 
 History
 -------

@@ -28,41 +28,52 @@ procedure (doc/ota1_sizing.rst). The first integrator's amplifier (ota1) and its
 
 ## Results
 
-Figures on the schematic (cells, levels above with estimated wire loads, and the sequencer's gate netlist on the
-kit's standard-cell transistors), from `signoff sim signoff/dsm.toml BENCH --corner CORNERS` on this tree; `make
-check` repeats them in `signoff run`. The SNDR and agreement rows wait for the behavioural model, and the drawn
-leaves and the sequencer's flow are not built yet (signoff/pending).
+Every figure below comes from the final CI run of commit ee4b1e3: `bash .ci/run` in a fresh clone with an empty
+HOME, whose `make check` runs `signoff run` on signoff/dsm.toml, signoff/ota1.toml and signoff/int1_sc.toml at the
+corners of each column. One figure at one corner is repeated by `signoff sim signoff/CONFIG.toml BENCH --corner
+CORNER`. OTA1 and int1_sc are simulated from their extracted layouts, every other block from its schematic with
+estimated wire loads, and the whole-macro runs co-simulate the sequencer's gate netlist (doc/simulation_time.rst).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
 | OTA1 DC gain | 60 dB min | 85.4 | 84.7 | 85.5 | 85.6 | ota1_ac |
-| OTA1 unity-gain frequency, 3 pF | 15 MHz min | 25.4 | 19.9 | 21.7 | 32.9 | ota1_ac |
-| OTA1 phase margin, 3 pF | 55 deg min | 66.0 | 68.8 | 69.1 | 62.8 | ota1_ac |
+| OTA1 unity-gain frequency, 3 pF | 15 MHz min | 26.0 | 20.3 | 22.1 | 33.8 | ota1_ac |
+| OTA1 phase margin, 3 pF | 55 deg min | 66.6 | 69.1 | 69.6 | 63.6 | ota1_ac |
 | OTA2 phase margin, 1 pF | 55 deg min | 70.8 | 73.1 | 73.4 | 68.0 | ota2_ac |
-| OTA1 offset, mean +/- 3 sigma of 30 samples | +/- 10 mV | -4.37 to 6.30 | | | | ota1_offset |
+| OTA1 offset, mean +/- 3 sigma of 30 samples | +/- 10 mV | -2.85 to 5.87 | | | | ota1_offset |
 | Comparator offset, mean +/- 3 sigma of 30 samples | +/- 30 mV | -9.77 to 14.19 | | | | comp_offset |
-| Bias settling after a 1 us / 100 us VDDA ramp | 5 us max | 0.14 / 0 | 0.50 / 0 | 0.27 / 0 | 0.22 / 0 | startup |
+| Bias settling after a 1 us / 100 us VDDA ramp | 5 us max | 0.06 / 0 | 0.52 / 0 | 0.16 / 0 | 0.00 / 0 | startup |
 | Bias current ib1 after the ramp | 5 to 20 uA | 10.19 | 10.96 | 7.78 | 10.50 | startup |
-| Wake-up of the bias after PD falls | 5 us max | 0.22 | stopped | stopped | 0.23 | modulator |
-| Wake-up of OTA1 after PD falls | 5 us max | 0.58 | stopped | stopped | 0.58 | modulator |
-| Tone of a -6 dBFS 10 kHz sine | -6.3 to -5.7 dBFS | -6.01 | stopped | stopped | -6.02 (2) | modulator |
+| Wake-up of the bias after PD falls | 5 us max, 2 us stretch | 0.48 | 0.76 | 0.50 | 0.41 | modulator |
+| Wake-up of OTA1 after PD falls | 5 us max, 2 us stretch | 0.58 | 0.98 | 0.58 | 0.58 | modulator |
+| Tone of a -6 dBFS 10 kHz sine | -6.3 to -5.7 dBFS | -6.02 | -6.02 | -6.02 | -6.01 | modulator |
 | Active power, both supplies | 2.0 mW max | 1.13 | | | | modulator |
-| Peak swing of v1 over 256 clocks | reported | 0.40 V | | | 0.44 V | modulator |
-| DC error at -0.5 / +0.5 of full scale | 5 mV max | 1.19 / 1.46 (1) | | | | dsm_dc |
+| Peak swing of v1 over 256 clocks | reported | 0.46 V | 0.43 V | 0.44 V | 0.47 V | modulator |
+| DC error at -0.5 / +0.5 of full scale | 5 mV max | 1.19 / 1.01 | | | | dsm_dc |
 | Power-down current on VDDA, 3.6 V, 125 C | 2 uA max | | | | 0.018 | pd_current |
-| Power-down current on VDDD, 1.32 V, 125 C | reported | | | | 1.93 | pd_current |
+| The same after PD rose with CLK held high | 2 uA max | | | | 0.018 | pd_current |
+| Power-down current on VDDD, 1.32 V, 125 C | reported | | | | 1.88 | pd_current |
 | Non-overlap gap of the phases | 2 ns min | 4.61 | 7.14 | 4.37 | 3.24 | clkgen_timing |
 | Dead time of a phase | 20 ns max | 8.81 | 13.98 | 8.29 | 5.99 | clkgen_timing |
+| SNDR, model | 78 dB min | pending | pending | pending | pending | model |
+| Model against transistors, peak swing of v1 | 10 % max | pending | pending | pending | pending | modulator |
+| Sequencer bench, reset test and flow | 0 failures, slack 0 ns min | pending | | | | seq_bench, seq_flow |
+| OTA1 leaf: phase margin on the extraction (own row) | 55 deg min | 66.6 | 69.1 | | 63.6 | ota1_alone_ac |
+| int1_sc leaf: charge per clock into x1, input-referred (own row) | +/- 0.5 mV | 0.054 | -0.046 | 0.011 | 0.110 | int1_charge |
+| Area of ota1 / int1_sc | reported | 4,210 / 17,813 um2 | | | | layout |
 
-(1) The run at +0.5 of full scale stopped at 9.2 us with TMAX 10 ns. The figure comes from the second run that
-the bench then makes, with TMAX 5 ns, in `make check` on a fresh clone (the same deck run by hand gave the
-same 1.46 mV).
+The active power at tt is 1.131 mW from the co-simulated run and 0.001 mW from the sequencer's own standard
+cells (0.87 uA at 1.2 V), taken from a short transistor deck of the sequencer inside the same bench. The pending
+rows wait for the behavioural model and the sequencer's bench and flow, and are listed in signoff/pending with
+their reasons. Every locked row that is built is met at every corner it names. Both leaves pass the kit's DRC
+deck and LVS, and the project's own rule measurement (`make rules`) finds no wide-metal spacing violation on
+either and puts every part of an N+ area within 11.0 um (ota1) and 8.1 um (int1_sc) of a substrate tie, against
+the 20 um of LU.b. The planted faults (OTA1's compensation capacitor past its nulling resistor, in layout and
+schematic, a crossed gate connection in OTA1's input pair, and a phase branch under int1_sc's top plate) are
+caught. The crossings of the ranges are recorded in doc/crossings.rst and the power-up runs in doc/power_up.rst.
 
-(2) The modulator run at ff_cold was stopped by hand outside CI, so its figures come from `make check` on a fresh clone.
-
-"stopped" marks a run that ngspice ended with "timestep too small" at a clock edge (doc/failures.rst). The
-CPU time of the whole-macro runs is in doc/simulation_time.rst, and the power-up runs for each supply order in
-doc/power_up.rst.
+The CI run took 25.4 minutes on this machine of eight cores and 133 minutes of CPU (user and system of the whole
+`.ci/run`), so a machine of two cores needs about 70 minutes.
 
 ## Macro ports
 
