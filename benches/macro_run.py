@@ -28,9 +28,10 @@ FILTER_CLOCKS = 30
 DC_CLOCKS = 128
 POWER_CLOCKS = 16
 CHECK_CLOCKS = 16
-# ngspice stops now and then with "timestep too small" at a clock edge in the kit's compiled models. A dc run
-# is then made once more with a smaller TMAX, which takes another sequence of steps through the same circuit.
-TMAX = (10e-9, 5e-9)
+# ngspice stops now and then with "timestep too small" at a clock edge or as PD falls, depending on the sequence
+# of steps. A stopped run is made once more with a smaller TMAX and a tighter reltol, which takes another sequence
+# of steps through the same circuit.
+ATTEMPTS = ((10e-9, 2e-4), (5e-9, 1e-4))
 OPTIONS = "reltol=2e-4"
 # Any XSPICE device makes ngspice cut trtol from its default of 7 to 1 for the whole circuit, which nearly doubles
 # the time points. The bridges' outputs are ramps placed by their own breakpoints and need no truncation-error
@@ -83,7 +84,7 @@ def sequencer_lines(setting, folder):
     return cards + f'.include "{ROOT}/top/dsm_seq_cosim.spice"\n'
 
 
-def deck(setting, folder, stop, vin, tmax):
+def deck(setting, folder, stop, vin, tmax, reltol):
     control = f"set xtrtol={XSPICE_TRTOL}\n" if setting.sequencer == "cosim" else ""
     return f"""* vineyard-sigma whole macro
 .include "{setting.header}"
@@ -111,7 +112,7 @@ xdut vdda vddd 0 vin vcm vrefp vrefn clk pd dout ready dsm_top
 cdout dout 0 20f
 cready ready 0 20f
 
-.option {OPTIONS}
+.option reltol={reltol:g}
 .save {" ".join(SAVED)}
 .tran 1n {stop:.12g} 0 {tmax:.12g} uic
 .control
@@ -141,20 +142,21 @@ class StepStop(SystemExit):
     """ngspice ended a transient with "timestep too small"."""
 
 
-def simulate(setting, stop, vin, limits=TMAX[:1], folder=None):
+def simulate(setting, stop, vin, attempts=ATTEMPTS, folder=None):
     """Times, saved waves and CPU seconds of all attempts. Any failure but a step-size stop ends the run."""
     folder = folder or setting.folder
     folder.mkdir(exist_ok=True)
     before = os.times()
-    for attempt, tmax in enumerate(limits, 1):
+    for attempt, (tmax, reltol) in enumerate(attempts, 1):
         (folder / "macro.txt").unlink(missing_ok=True)
         try:
-            run_ngspice(folder, f"macro_{attempt}", deck(setting, folder, stop, vin, tmax))
+            run_ngspice(folder, f"macro_{attempt}", deck(setting, folder, stop, vin, tmax, reltol))
             break
         except StepStop:
-            if attempt == len(limits):
+            if attempt == len(attempts):
                 raise
-            print(f"attempt {attempt} with TMAX {tmax:g} stopped at the step-size limit, see macro_{attempt}.log")
+            print(f"attempt {attempt} with TMAX {tmax:g} and reltol {reltol:g} stopped at the step-size limit, "
+                  f"see macro_{attempt}.log")
     after = os.times()
     table = read_columns(folder / "macro.txt", 2 * len(SAVED), minimum_rows=100)
     waves = {name: table[:, 2 * index + 1] for index, name in enumerate(SAVED)}
@@ -291,7 +293,7 @@ def modulator(setting):
 
 def timing(setting, clocks):
     stop = pd_fall() + clocks * PERIOD
-    times, _, cpu, attempts = simulate(setting, stop, sine(stop))
+    times, _, cpu, attempts = simulate(setting, stop, sine(stop), ATTEMPTS[:1])
     simulated = stop / PERIOD
     print_figures({"clocks": simulated, "points_per_clock": len(times) / simulated, "cpu_s_per_clock": cpu / simulated,
                    "cpu_s": cpu, "attempts": attempts})
@@ -301,7 +303,7 @@ def dc_error(setting, vin_fs):
     """Input-referred error of the sinc2-weighted density of ones at a DC input."""
     level = vin_fs * 2 * HALF_SCALE
     stop = rising(PD_EDGE + RESET_CLOCKS) + (DC_CLOCKS + FILTER_CLOCKS + 1) * PERIOD
-    times, waves, _, attempts = simulate(setting, stop, f"{VCM + level:.12g}", TMAX)
+    times, waves, _, attempts = simulate(setting, stop, f"{VCM + level:.12g}")
     falls, bits, ready, start = sampled_bits(times, waves["v(dout)"], waves["v(ready)"], setting.vddd)
     error = dc_input(bits, ready, start, DC_CLOCKS) - level
     print_figures({"error_mv": abs(error) * 1e3, "attempts": attempts})

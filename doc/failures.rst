@@ -171,7 +171,12 @@ After the bias start-up pull-up became a stack, the co-simulated whole-macro dec
 "timestep too small" about 1.5 ns after PD fell, naming vcm (tt, ss_cold, ff_cold, and ss_cold_hv of the
 crossings), and with TMAX 5 ns naming the PD level shifter's inner nodes. trtol 2 and 3 stopped the same way.
 At trtol 7 it ran at every corner. Like the clock-edge stops of the standard cells, it depends on the sequence
-of steps, so trtol 7 avoids it rather than curing it. The dc runs keep their second attempt with TMAX 5 ns.
+of steps, so trtol 7 avoided it rather than curing it: after the start-up pull-up was rewired, the CI run of
+commit 45bdef9 stopped the same way at ff_cold (0.979 us, vcm), and hand runs of that deck to 1.3 us stopped
+with TMAX 5 ns and 2 ns too, naming the start-up's sense node s, while reltol=1e-4, xtrtol=5 or trapezoidal
+integration ran through. Every whole-macro run (modulator, dsm_dc, the cross-check) is now made a second time
+with TMAX 5 ns and reltol=1e-4 when the first stops at the step-size limit, and prints ``attempts``. A stop as PD
+falls costs the first attempt about 1 us of simulated time.
 
 Unit capacitor off the drawing grid
 -----------------------------------

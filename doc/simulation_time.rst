@@ -96,7 +96,9 @@ slower cores of a smaller machine and for the second attempt of a dc run. The wh
 wall time and 133 minutes of CPU (user and system of ``.ci/run``), so a machine of two cores needs about 70
 minutes.
 
-Each bench saves only the nodes it measures (seven vectors for the modulator and dsm_dc).
+A whole-macro run that ngspice stops with "timestep too small" is made once more with TMAX 5 ns and reltol=1e-4
+(doc/failures.rst), and the bench prints ``attempts``. Each bench saves only the nodes it measures (seven vectors
+for the modulator and dsm_dc).
 
 History
 -------
