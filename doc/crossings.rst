@@ -7,24 +7,24 @@ runs once at each of them. They are defined in crossings/corners.toml, which cro
 crossings/int1_sc.toml add to the macro's and int1_sc's own configurations, and ``make crossings`` runs them
 (it runs outside CI).
 
-============== ======= ======= ====== ====== =========== =============================================
-Corner         Process VDDA    VDDD   Temp   Passives    Reason
-============== ======= ======= ====== ====== =========== =============================================
-ss_cold_hv     ss      3.6 V   1.08 V -40 C  wcs         the level shifters' worst supply pair, cold
-ss_hot_hv      ss      3.6 V   1.08 V 125 C  wcs         the level shifters' worst supply pair, hot
-ff_hot_lv      ff      3.0 V   1.32 V 125 C  bcs         fast devices at the low analog supply, hot
-ff_cold_lv     ff      3.0 V   1.32 V -40 C  bcs         fast devices at the low analog supply, cold
-tt_passives_bcs tt     3.3 V   1.2 V  27 C   bcs         typical devices, low resistors and capacitors
-tt_passives_wcs tt     3.3 V   1.2 V  27 C   wcs         typical devices, high resistors and capacitors
-ff_hot         ff      3.6 V   1.32 V 125 C  bcs         supply sequencing at the power-down row's point
-============== ======= ======= ====== ====== =========== =============================================
+================ ======= ======= ====== ====== =========== =============================================
+Corner           Process VDDA    VDDD   Temp   Passives    Reason
+================ ======= ======= ====== ====== =========== =============================================
+ss_cold_hv       ss      3.6 V   1.08 V -40 C  wcs         the level shifters' worst supply pair, cold
+ss_hot_hv        ss      3.6 V   1.08 V 125 C  wcs         the level shifters' worst supply pair, hot
+ff_hot_lv        ff      3.0 V   1.32 V 125 C  bcs         fast devices at the low analog supply, hot
+ff_cold_lv       ff      3.0 V   1.32 V -40 C  bcs         fast devices at the low analog supply, cold
+tt_passives_bcs  tt      3.3 V   1.2 V  27 C   bcs         typical devices, low resistors and capacitors
+tt_passives_wcs  tt      3.3 V   1.2 V  27 C   wcs         typical devices, high resistors and capacitors
+ff_hot           ff      3.6 V   1.32 V 125 C  bcs         supply sequencing at the power-down row's point
+================ ======= ======= ====== ====== =========== =============================================
 
 Blocks
 ------
 
 ``signoff sim crossings/crossings.toml ota1_ac ota2_ac ota1_offset comp_offset startup clkgen_timing
 ls_up_timing --corner ss_cold_hv,ss_hot_hv,ff_hot_lv,ff_cold_lv,tt_passives_bcs,tt_passives_wcs --samples 0``,
-the first step of ``make crossings`` on commit ee4b1e3, with OTA1 extracted and the other blocks on their
+the first step of ``make crossings`` on commit 277c654, with OTA1 extracted and the other blocks on their
 schematics, and ``signoff sim crossings/int1_sc.toml int1_charge --corner ...`` on the extracted int1_sc.
 ota1_offset and comp_offset run without mismatch here, so they show the systematic offset only. Every row holds
 at every crossing.
@@ -57,29 +57,45 @@ finding R7. The delay through ls_up is longest at ss_hot_hv (4.9 ns), well insid
 clock generator allows. The bias current is highest at ff_hot_lv (14.4 uA), where it also settles slowest after
 a fast ramp (0.49 us).
 
+Modulator at the level shifters' worst pair
+-------------------------------------------
+
+``signoff sim crossings/crossings.toml modulator --corner ss_cold_hv,ss_hot_hv -j 2`` on commit 277c654, the
+whole macro with the co-simulated sequencer at VDDA 3.6 V against VDDD 1.08 V (design review finding R7):
+
+=========== =========== ======= ======= ============ ============== ========
+Corner      tone (dBFS) bias_us ota1_us swing1_v (V) core_power_mw  attempts
+=========== =========== ======= ======= ============ ============== ========
+ss_cold_hv  -6.02       0.46    0.58    0.47         0.98           1
+ss_hot_hv   -6.02       0.46    0.98    0.40         1.37           1
+=========== =========== ======= ======= ============ ============== ========
+
+The macro converts at both points and wakes within 1 us, so the worst supply pair needs no row of its own.
+
 Supply sequencing
 -----------------
 
 ``signoff sim crossings/crossings.toml power_up --corner ff_hot,ss_cold --at vddd_first=0 --at ramp_us=1,100``
 ramps VDDA with VDDD at 0 V, brings VDDD up 1 us after VDDA is in range, and drops PD 1 us later.
-``... --at vddd_first=1 --at ramp_us=1`` brings VDDD up first with PD high. The sequencer runs on its
-standard-cell transistors here.
+``... --at vddd_first=1 --at ramp_us=1`` brings VDDD up first with PD high. Both ran on commit 277c654, with the
+sequencer on its standard-cell transistors.
 
-========== ========== ======= ============= =========== ======== ======== ========= ==========
-Corner     Order      Ramp    VDDA, VDDD at pda, rst    clka     VDDA, PD READY    Status
-                              0 V (uA)      (V)         (V)      high (uA) edge
-========== ========== ======= ============= =========== ======== ======== ========= ==========
-ff_hot     VDDA first 1 us    0.020         3.6, 3.6    5e-7     0.017    \-        stopped
-ff_hot     VDDA first 100 us  0.017         3.6, 3.6    5e-7     0.016    \-        stopped
-ss_cold    VDDA first 1 us    0.0025        3.0, 3.0    2e-10    0.00069  32        complete
-ss_cold    VDDA first 100 us  0.00074       3.0, 3.0    2e-10    0.00039  32        complete
-ff_hot     VDDD first 1 us    \-            \-          \-       0.021    32        complete
-ss_cold    VDDD first 1 us    \-            \-          \-       0.0038   32        complete
-========== ========== ======= ============= =========== ======== ======== ========= ==========
+========== =========== ======= ============= =========== ========= =========== ========= ==========
+Corner     Order       Ramp    VDDA, VDDD at pda, rst    clka (V)  VDDA, PD    READY     Status
+                               0 V (uA)      (V)                   high (uA)   edge
+========== =========== ======= ============= =========== ========= =========== ========= ==========
+ff_hot     VDDA first  1 us    0.021         3.6, 3.6    5e-7      0.017       \-        stopped
+ff_hot     VDDA first  100 us  0.017         3.6, 3.6    5e-7      0.016       32        complete
+ss_cold    VDDA first  1 us    0.0032        3.0, 3.0    2e-10     0.00090     32        complete
+ss_cold    VDDA first  100 us  0.00089       3.0, 3.0    2e-10     0.00049     32        complete
+ff_hot     VDDD first  1 us    \-            \-          \-        0.023       \-        stopped
+ss_cold    VDDD first  1 us    \-            \-          \-        0.0052      32        complete
+========== =========== ======= ============= =========== ========= =========== ========= ==========
 
 With VDDD missing, the core reads power-down and reset and holds the analog clock low, and VDDA carries
-leakage only, at most 0.020 uA against the 2 uA of the power-down row. Both runs at ff_hot with VDDA first
-stopped with "timestep too small" after PD fell (at 8.0 us and 105.5 us), while the sequencer counted on its
-standard-cell transistors, so their wake-up is not shown. The figures before PD falls were measured before the
-stop. This is the stop of the kit's compiled standard-cell models at clock edges described in doc/failures.rst.
-The run with VDDD first at the same corner completed and raised READY on the 32nd edge.
+leakage only, at most 0.021 uA against the 2 uA of the power-down row. Two runs at ff_hot stopped with "timestep
+too small" at a rising CLK edge after PD fell (at 6.3 us and 8.0 us, naming clk and the clock level shifter's
+inner node), while the sequencer counted on its standard-cell transistors. Their figures before PD falls were
+measured before the stop, and their wake-up is not shown. This is the stop of the kit's compiled standard-cell
+models at clock edges described in doc/failures.rst. The run at the same corner with the 100 us ramp completed
+and raised READY on the 32nd edge, and the co-simulated modulator shows the wake-up at ff_cold in CI.

@@ -50,7 +50,7 @@ made yet is marked as such. Figures name their runs in the README and the docume
      - serious
      - ls_up is never simulated at VDDD 1.08 V with VDDA 3.6 V.
      - ls_up and ls_up_clk flip at every corner and at the crossings, and still flip at VDDD 0.85 V at ss, -40 C and 3.6 V.
-     - ls_up_timing at the four corners, at ss -40 C and ss 125 C with 3.6 V, and at ff -40 C with 3.0 V. The modulator run at the ss pair is not made yet.
+     - ls_up_timing at the four corners and at the six crossings, and the modulator at ss with VDDA 3.6 V and VDDD 1.08 V, cold and hot, which converts and wakes within 1 us (doc/crossings.rst).
    * - R8
      - minor
      - READY came on the 34th edge after PD falls.

@@ -208,7 +208,7 @@ Schematic cells in the bench of a drawn leaf
 --------------------------------------------
 
 A leaf's own configuration (kind analog) holds its row on the schematic when its bench lists a cell without a
-layout, and a plain include of cells/*.spice fails in ngspice because the kit's MOS models are subcircuits. The
+layout, and a plain include of ``cells/*.spice`` fails in ngspice because the kit's MOS models are subcircuits. The
 benches of ota1 and int1_sc therefore include copies of the schematic cells around them (the bias cell, and the
 clock generator, its level shifter and int2_sc) written by scripts/bench_cells.py with each kit MOS card as a
 subcircuit call. A test keeps the committed copies equal to the cells.

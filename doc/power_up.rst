@@ -15,7 +15,7 @@ READY rises, and, with VDDA first, the VDDA current and the core's pda, rst and 
 Results at tt
 -------------
 
-``signoff sim signoff/dsm.toml power_up --corner tt --at vddd_first=0,1 -j 2`` on commit ee4b1e3:
+``signoff sim signoff/dsm.toml power_up --corner tt --at vddd_first=0,1 -j 2`` on commit 277c654:
 
 ============= ============= ============= ============== ========== ===========
 Order         ready_early_v ivdda_pd_ua   ivdda_alone_ua ready_edge pd_to_ready

@@ -77,24 +77,26 @@ Timing run
 
 ``make timing`` runs the bench ``timing`` (``benches/macro_run.py timing --clocks 20``), the modulator's deck
 stopped 20 clocks after PD falls, 22.5 clocks in all, and counts the accepted time points and the CPU of the
-ngspice child. Both runs below were made with ``make timing`` on commit ee4b1e3 while up to seven other simulations
+ngspice child. Both runs below were made with ``make timing`` on commit 277c654 while up to seven other simulations
 shared the eight cores.
 
 ========== =================== =================== ============================================
 Corner     Time points a clock CPU seconds a clock .tran settings
 ========== =================== =================== ============================================
-tt         444                 3.16                TSTEP 1 ns, TMAX 10 ns, gear, reltol=2e-4,
+tt         443                 2.89                TSTEP 1 ns, TMAX 10 ns, gear, reltol=2e-4,
                                                    xtrtol=7
-ss_cold    447                 2.78                the same
+ss_cold    447                 3.02                the same
 ========== =================== =================== ============================================
 
-In the final CI run (``bash .ci/run`` on commit ee4b1e3, eight cores, every whole-macro run in parallel) a
-modulator run of 321.5 clocks took 1,217 to 1,303 s of CPU (3.8 to 4.1 s a clock, the power-down clocks
-included), the sequencer's transistor deck at tt 95 s more, and a dsm_dc run of 193.5 clocks 790 to 816 s. The
-bench minutes are 60 for the modulator and for dsm_dc, at least twice these figures, which leaves room for the
-slower cores of a smaller machine and for the second attempt of a dc run. The whole CI run took 25.4 minutes of
-wall time and 133 minutes of CPU (user and system of ``.ci/run``), so a machine of two cores needs about 70
-minutes.
+In the final CI run (``bash .ci/run`` on commit 277c654, eight cores, every whole-macro run in parallel) a
+modulator run of 321.5 clocks took 1,129 to 1,190 s of CPU (3.5 to 3.7 s a clock, the power-down clocks
+included), the sequencer's transistor deck at tt 85 s more, and a dsm_dc run of 193.5 clocks about 700 s. At
+ff_cold the first attempt stopped as PD fell and the second, with TMAX 5 ns and reltol=1e-4, took 1,573 s. The
+bench minutes are 60 for the modulator and for dsm_dc, which leaves room for a second attempt and for the slower
+cores of a smaller machine. The whole CI run took 29.0 minutes of wall time, the last 15 of them shared with
+other runs, and 128 minutes of CPU (user and system of ``.ci/run``), so a machine of two cores needs about 65 to
+70 minutes. The run of commit ee4b1e3 before it, on an otherwise idle machine, took 25.4 minutes and 133 minutes
+of CPU.
 
 A whole-macro run that ngspice stops with "timestep too small" is made once more with TMAX 5 ns and reltol=1e-4
 (doc/failures.rst), and the bench prints ``attempts``. Each bench saves only the nodes it measures (seven vectors

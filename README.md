@@ -28,7 +28,7 @@ procedure (doc/ota1_sizing.rst). The first integrator's amplifier (ota1) and its
 
 ## Results
 
-Every figure below comes from the final CI run of commit ee4b1e3: `bash .ci/run` in a fresh clone with an empty
+Every figure below comes from the final CI run of commit 277c654: `bash .ci/run` in a fresh clone with an empty
 HOME, whose `make check` runs `signoff run` on signoff/dsm.toml, signoff/ota1.toml and signoff/int1_sc.toml at the
 corners of each column. One figure at one corner is repeated by `signoff sim signoff/CONFIG.toml BENCH --corner
 CORNER`. OTA1 and int1_sc are simulated from their extracted layouts, every other block from its schematic with
@@ -46,12 +46,12 @@ estimated wire loads, and the whole-macro runs co-simulate the sequencer's gate 
 | Bias current ib1 after the ramp | 5 to 20 uA | 10.19 | 10.96 | 7.78 | 10.50 | startup |
 | Wake-up of the bias after PD falls | 5 us max, 2 us stretch | 0.48 | 0.76 | 0.50 | 0.41 | modulator |
 | Wake-up of OTA1 after PD falls | 5 us max, 2 us stretch | 0.58 | 0.98 | 0.58 | 0.58 | modulator |
-| Tone of a -6 dBFS 10 kHz sine | -6.3 to -5.7 dBFS | -6.02 | -6.02 | -6.02 | -6.01 | modulator |
+| Tone of a -6 dBFS 10 kHz sine | -6.3 to -5.7 dBFS | -6.02 | -6.02 | -6.02 | -6.01 (1) | modulator |
 | Active power, both supplies | 2.0 mW max | 1.13 | | | | modulator |
 | Peak swing of v1 over 256 clocks | reported | 0.46 V | 0.43 V | 0.44 V | 0.47 V | modulator |
 | DC error at -0.5 / +0.5 of full scale | 5 mV max | 1.19 / 1.01 | | | | dsm_dc |
 | Power-down current on VDDA, 3.6 V, 125 C | 2 uA max | | | | 0.018 | pd_current |
-| The same after PD rose with CLK held high | 2 uA max | | | | 0.018 | pd_current |
+| The same after PD rose with CLK held high | 2 uA max | | | | 0.019 | pd_current |
 | Power-down current on VDDD, 1.32 V, 125 C | reported | | | | 1.88 | pd_current |
 | Non-overlap gap of the phases | 2 ns min | 4.61 | 7.14 | 4.37 | 3.24 | clkgen_timing |
 | Dead time of a phase | 20 ns max | 8.81 | 13.98 | 8.29 | 5.99 | clkgen_timing |
@@ -72,8 +72,13 @@ the 20 um of LU.b. The planted faults (OTA1's compensation capacitor past its nu
 schematic, a crossed gate connection in OTA1's input pair, and a phase branch under int1_sc's top plate) are
 caught. The crossings of the ranges are recorded in doc/crossings.rst and the power-up runs in doc/power_up.rst.
 
-The CI run took 25.4 minutes on this machine of eight cores and 133 minutes of CPU (user and system of the whole
-`.ci/run`), so a machine of two cores needs about 70 minutes.
+(1) At ff_cold the first attempt of the modulator run stopped with "timestep too small" as PD fell, and the
+bench's second attempt with TMAX 5 ns and reltol=1e-4 made the figures (doc/failures.rst).
+
+The CI run took 29.0 minutes on this machine of eight cores, the last 15 of them shared with the crossings runs,
+and 128 minutes of CPU (user and system of the whole `.ci/run`), so a machine of two cores needs about 65 to 70
+minutes. The run before it, of commit ee4b1e3 on an otherwise idle machine, took 25.4 minutes and 133 minutes of
+CPU.
 
 ## Macro ports
 
