@@ -120,7 +120,7 @@ made yet is marked as such. Figures name their runs in the README and the docume
      - minor
      - Co-simulation bridges would let the sequencer drive pda_lv low during the supply ramp.
      - The bench raises PD before VDDD, as the macro requires, and the bridges of pda_lv and rsta_lv rest high while their input is undefined, those of the other outputs low.
-     - ``make crosscheck`` at tt: READY within 0.19 ns, bias_us within 2 ns and the same 16 bits as with the sequencer on transistors (doc/simulation_time.rst).
+     - ``make crosscheck`` at tt: READY within 0.19 ns, bias_us within 1 ns and the same 16 bits as with the sequencer on transistors (doc/simulation_time.rst).
    * - R19
      - serious
      - A rectangular window caps the model's SNDR near 58 dB.

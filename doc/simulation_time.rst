@@ -43,16 +43,16 @@ Cross-check against the transistors
 
 ``make crosscheck`` (``signoff sim signoff/dsm.toml crosscheck --corner tt``) runs the macro twice from the
 supply ramp through PD falling, READY and 16 clocks of the sine, once with the sequencer on its standard-cell
-transistors and once co-simulated, on commit ee4b1e3:
+transistors and once co-simulated, on commit 277c654:
 
 =============================== ============= ============= ===========
 Figure                          Transistors   Co-simulated  Difference
 =============================== ============= ============= ===========
 READY rising (ns)               13,478        13,477        -0.19
-bias_us                         0.482         0.484         0.002
+bias_us                         0.482         0.481         -0.001
 ota1_us                         0.584         0.584         0
 Bits after READY (16)           \-            \-            none differ
-CPU (s)                         728           199
+CPU (s)                         645           170
 =============================== ============= ============= ===========
 
 READY is printed to six digits, and the difference comes from the unrounded times. The co-simulated READY
