@@ -138,8 +138,9 @@ near 300 MHz in the left half-plane and restores 62.8 degrees. The pole of Rz wi
 Results
 -------
 
-Each figure below was printed by ``signoff sim signoff/dsm.toml BENCH --corner CORNER -j 1`` from the project
-root on the cells in cells/. Both decks take their bias current from the bias cell, with the unused bias
+Each figure below was printed by ``signoff sim signoff/dsm.toml BENCH --corner CORNER -j 1 --schematic`` from
+the project root on the cells in cells/. Since OTA1 is drawn, ota1_ac and ota1_offset without ``--schematic``
+simulate its extraction, and the README gives those figures. Both decks take their bias current from the bias cell, with the unused bias
 output loaded by a copy of the other amplifier's mirror diode.
 
 ========= ========= ============= ============= =============
@@ -155,8 +156,8 @@ ota2_ac   ss_cold   85.4          21.6          73.4
 ota2_ac   ff_cold   85.6          33.1          68.0
 ========= ========= ============= ============= =============
 
-``signoff sim signoff/dsm.toml ota1_offset --corner tt --samples 30 -j 1`` gives a mean offset of 0.97 mV and
-a sigma of 1.78 mV, so mean +/- 3 sigma spans -4.37 mV to 6.30 mV.
+``signoff sim signoff/dsm.toml ota1_offset --corner tt --samples 30 -j 1 --schematic`` gives a mean offset of
+0.97 mV and a sigma of 1.78 mV, so mean +/- 3 sigma spans -4.37 mV to 6.30 mV.
 
 References
 ----------
