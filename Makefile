@@ -9,7 +9,7 @@ CROSSINGS := ss_cold_hv,ss_hot_hv,ff_hot_lv,ff_cold_lv,tt_passives_bcs,tt_passiv
 BLOCK_BENCHES := ota1_ac ota2_ac ota1_offset comp_offset startup clkgen_timing ls_up_timing
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all build test rules check signoff pending timing crosscheck crossings clean
+.PHONY: all build test rules check signoff pending timing crosscheck crossings seq clean
 
 all: build
 	signoff sim signoff/dsm.toml modulator --corner $(CORNER)
@@ -51,6 +51,9 @@ timing: build
 
 crosscheck: build
 	signoff sim signoff/dsm.toml crosscheck --corner tt
+
+seq: build/dsm_seq.json
+	$(PYTHON) benches/seq_bench.py
 
 crossings: build
 	signoff sim crossings/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
