@@ -28,6 +28,8 @@ FILTER_CLOCKS = 30
 DC_CLOCKS = 128
 POWER_CLOCKS = 16
 CHECK_CLOCKS = 16
+OFFSET_SETTLE = 3e-6
+OFFSET_CLOCKS = 24
 # ngspice stops now and then with "timestep too small" at a clock edge or as PD falls, depending on the sequence
 # of steps. A stopped run is made once more with a smaller TMAX and a tighter reltol, which takes another sequence
 # of steps through the same circuit.
@@ -38,7 +40,7 @@ OPTIONS = "reltol=2e-4"
 # control, so the co-simulated deck keeps the trtol that the transistor deck runs at.
 XSPICE_TRTOL = 7
 RAMP = 100e-9
-SAVED = ["v(dout)", "v(ready)", "v(vcm)", "v(xdut.xcore.ib1)", "v(xdut.xcore.v1)", "i(vdda)", "i(vddd)"]
+SAVED = ["v(dout)", "v(ready)", "v(vin)", "v(vcm)", "v(xdut.xcore.ib1)", "v(xdut.xcore.v1)", "i(vdda)", "i(vddd)"]
 FAILURE = re.compile(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small|singular matrix")
 
 
@@ -256,6 +258,134 @@ echo "current_ua = $&current_ua"
     return float(found[1]), after.children_user - before.children_user + after.children_system - before.children_system
 
 
+def effective_offset(setting, a1):
+    """Input-referred offset of int1_sc with ota1: the drift of v1 a clock with VIN at VCM and decisions alternating.
+
+    The core around the first integrator is that of dsm_core with the comparator taken out and its decisions
+    driven instead, changing 5 ns after each rising edge of the analog clock as the comparator's do. The
+    integrators leave reset after OFFSET_SETTLE, and v1 is read at the end of each phase 1 over OFFSET_CLOCKS
+    clocks, an even count, so that the reference steps cancel.
+    """
+    folder = setting.folder / "offset"
+    folder.mkdir(exist_ok=True)
+    half = PERIOD / 2
+    release = RAMP + OFFSET_SETTLE
+    first = int(np.ceil((release - half) / PERIOD)) + 2
+    ends = rising(np.arange(first, first + OFFSET_CLOCKS + 1)) + half
+    stop = ends[-1] + PERIOD / 4
+    text = f"""* first integrator's effective offset
+.include "{setting.header}"
+.include "{setting.netlist}"
+
+vdda vdda 0 pwl(0 0 {RAMP:.12g} {{vdd}})
+vddd vddd 0 pwl(0 0 {RAMP:.12g} {{vddd}})
+vcms vcms 0 {VCM}
+rcm vcms vcm 100
+vrps vrps 0 {VCM + 0.75}
+rrp vrps vrefp 100
+vrns vrns 0 {VCM - 0.75}
+rrn vrns vrefn 100
+vins vins 0 {VCM}
+rin vins vin 1k
+
+* logic clock, power-down released, reset until the bias has settled
+vclks clks 0 pulse(0 {{vddd}} {half:.12g} 1n 1n {half - 1e-9:.12g} {PERIOD:.12g})
+rclk clks clk_lv 100
+vpda pda 0 0
+vpdab pdab 0 pwl(0 0 {RAMP:.12g} {{vdd}})
+vrst rst 0 pwl(0 0 {RAMP:.12g} {{vdd}} {release:.12g} {{vdd}} {release + 1e-9:.12g} 0)
+vrstb rstb 0 pwl(0 0 {release:.12g} 0 {release + 1e-9:.12g} {{vdd}})
+
+* decisions alternating, 5 ns after each rising edge
+vd dv 0 pulse(0 {{vdd}} {half + 6e-9:.12g} 1n 1n {PERIOD - 1e-9:.12g} {2 * PERIOD:.12g})
+vdb dbv 0 pulse({{vdd}} 0 {half + 6e-9:.12g} 1n 1n {PERIOD - 1e-9:.12g} {2 * PERIOD:.12g})
+rd dv d 100
+rdb dbv db 100
+
+xlsclk vddd vdda 0 clk_lv clka clkab ls_up_clk
+xbias vdda 0 pda pdab ib1 ib2 bias
+xota1 vdda 0 vcm x1 v1 ib1 pda pdab ota1
+xota2 vdda 0 vcm x2 v2 ib2 pda pdab ota2
+xint1 vdda 0 vin vcm vrefp vrefn x1 v1 p1 p1b p1d p1db p2 p2b selp selpb seln selnb rst rstb int1_sc
+xint2 vdda 0 v1 vcm vrefp vrefn x2 v2 p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb rst rstb int2_sc
+xclk vdda 0 clka d db p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb clkgen
+
+* the comparator's inputs and clock, and the wire loads of dsm_core
+ccomp_p1 p1 0 5f
+ccomp_v2 v2 0 5f
+cw_p1 p1 0 30f
+cw_p1b p1b 0 30f
+cw_p1d p1d 0 30f
+cw_p1db p1db 0 30f
+cw_p2 p2 0 30f
+cw_p2b p2b 0 30f
+cw_p2d p2d 0 20f
+cw_p2db p2db 0 20f
+cw_selp selp 0 25f
+cw_selpb selpb 0 25f
+cw_seln seln 0 25f
+cw_selnb selnb 0 25f
+cw_x1 x1 0 5f
+cw_v1 v1 0 15f
+cw_x2 x2 0 5f
+cw_v2 v2 0 10f
+cw_vin vin 0 20f
+cw_vcm vcm 0 40f
+cw_vrefp vrefp 0 30f
+cw_vrefn vrefn 0 30f
+cw_ib1 ib1 0 10f
+cw_ib2 ib2 0 15f
+cw_rst rst 0 30f
+cw_rstb rstb 0 30f
+cw_clka clka 0 10f
+
+.option {OPTIONS}
+.save v(v1) v(vcm)
+.tran 1n {stop:.12g} 0 10n uic
+.control
+run
+wrdata offset.txt v(v1) v(vcm)
+.endc
+.end
+"""
+    before = os.times()
+    run_ngspice(folder, "offset", text)
+    after = os.times()
+    table = read_columns(folder / "offset.txt", 4, minimum_rows=100)
+    v1 = at(table[:, 0], table[:, 1] - table[:, 3], ends)
+    drift = (v1[-1] - v1[0]) / OFFSET_CLOCKS
+    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    return drift / a1, cpu
+
+
+def fitted_offset(v1, inputs, decisions, a1):
+    """The offset that the transistor record itself shows, for comparison: mean of dv1/a1 - (u - y Vref)."""
+    return float(np.mean(np.diff(v1) / a1 - (inputs[:-1] - decisions[:-1] * 2 * HALF_SCALE)))
+
+
+def agreement(setting, times, waves, falls, bits, start):
+    """swing_error_pct: the model's first integrator replayed on this run's inputs and decisions, from v1 at READY."""
+    from benches.block_params import block_parameters
+    from benches.model import replay_first_integrator, swing_error_pct
+
+    parameters = block_parameters(setting.header, setting.netlist, setting.folder / "blocks")
+    a1 = parameters["cs1_pf"] / parameters["ci1_pf"]
+    offset, offset_cpu = effective_offset(setting, a1)
+
+    ends = falls[start:start + SINE_CLOCKS]
+    vcm = at(times, waves["v(vcm)"], ends)
+    v1 = at(times, waves["v(xdut.xcore.v1)"], ends) - vcm
+    inputs = at(times, waves["v(vin)"], ends) - vcm
+    decisions = 2 * bits[start:start + SINE_CLOCKS] - 1
+    if len(ends) != SINE_CLOCKS or len(decisions) != SINE_CLOCKS:
+        raise RecordError("the run holds fewer than the sine's clocks after READY")
+    replayed = replay_first_integrator(setting.folder / "replay", inputs[:-1], decisions[:-1], v1[0], parameters,
+                                       offset)
+    return {"swing_error_pct": swing_error_pct(v1, replayed), "swing1_model_v": float(np.max(np.abs(replayed))),
+            "effective_offset_mv": offset * 1e3, "fitted_offset_mv": fitted_offset(v1, inputs, decisions, a1) * 1e3,
+            "offset_cpu_s": offset_cpu, "replay_a1": a1}
+
+
 def modulator(setting):
     ready_edge = rising(PD_EDGE + RESET_CLOCKS)
     record = SINE_CLOCKS + FILTER_CLOCKS
@@ -278,6 +408,7 @@ def modulator(setting):
                "ivdda_ua": current_a * 1e6, "ivddd_ua": current_d * 1e6,
                "core_power_mw": (current_a * setting.vdd + current_d * setting.vddd) * 1e3,
                "cpu_s": cpu, "attempts": attempts}
+    figures.update(agreement(setting, times, waves, falls, bits, start))
 
     # The co-simulated sequencer draws nothing, so its own current comes from a short transistor deck at tt,
     # where the active power row binds.
