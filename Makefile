@@ -9,7 +9,7 @@ CROSSINGS := ss_cold_hv,ss_hot_hv,ff_hot_lv,ff_cold_lv,tt_passives_bcs,tt_passiv
 BLOCK_BENCHES := ota1_ac ota2_ac ota1_offset comp_offset startup clkgen_timing ls_up_timing
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all build test rules check signoff pending timing crosscheck crossings clean
+.PHONY: all build test rules check signoff pending timing crosscheck crossings flow clean
 
 all: build
 	signoff sim signoff/dsm.toml modulator --corner $(CORNER)
@@ -61,6 +61,9 @@ crossings: build
 		-j $(JOBS) --out build/crossings/vdda_first
 	signoff sim crossings/crossings.toml power_up --corner ff_hot,ss_cold --at vddd_first=1 --at ramp_us=1 \
 		-j $(JOBS) --out build/crossings/vddd_first
+
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build
