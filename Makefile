@@ -7,6 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 4
 CROSSINGS := ss_cold_hv,ss_hot_hv,ff_hot_lv,ff_cold_lv,tt_passives_bcs,tt_passives_wcs
 BLOCK_BENCHES := ota1_ac ota2_ac ota1_offset comp_offset startup clkgen_timing ls_up_timing
+comma := ,
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all build test rules check signoff pending timing crosscheck crossings seq flow sweep clean
@@ -54,6 +55,16 @@ crosscheck: build
 
 seq: build/dsm_seq.json
 	$(PYTHON) benches/seq_bench.py
+
+# the model over input level at tt and at the corner of the lowest SNDR in the final CI run
+SWEEP_CORNERS := tt ss_hot
+sweep: build
+	signoff sim signoff/dsm.toml model --corner $(subst $(eval) ,$(comma),$(SWEEP_CORNERS)) -j 2 --out build/sweep/blocks
+	@set -e; for corner in $(SWEEP_CORNERS); do \
+		echo "model over input level at $$corner"; \
+		$(PYTHON) benches/model.py --sweep build/sweep/blocks/spec/model/$$corner/model_parameters.json \
+			--levels=-80:0:2 --out build/sweep/$$corner; \
+	done
 
 crossings: build
 	signoff sim crossings/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \

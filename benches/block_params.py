@@ -356,7 +356,7 @@ def ota1_noise(header, netlist, folder):
     """Input-referred white density and in-band flicker of OTA1 in the loop-closing arrangement."""
     text = deck("ota1 input-referred noise, rc loop-closing method", [header, netlist],
                 loop_circuit("ota1", "3p") + "\n* KLU breaks .noise\n.option sparse\n",
-                f"""noise v(out) vcm dec {NOISE_POINTS_PER_DECADE} 1 100meg
+                f"""noise v(out) vcm dec {NOISE_POINTS_PER_DECADE} 1 1g
 setplot noise1
 wrdata noise.txt inoise_spectrum""")
     where, log = run_deck(folder, "ota1_noise", text)
@@ -374,8 +374,27 @@ wrdata noise.txt inoise_spectrum""")
         band_power = flicker * math.log(BAND[1] / BAND[0])
     else:
         band_power = flicker * (BAND[0] ** (1 - exponent) - BAND[1] ** (1 - exponent)) / (exponent - 1)
+    (where / "white.txt").write_text("".join(f"{f:.6e} {max(d * d - flicker / f ** exponent, 0.0):.6e}\n"
+                                             for f, d in zip(frequency, density)))
     return {"ota1_white_nv": white * 1e9, "ota1_flicker_uv": math.sqrt(band_power) * 1e6,
             "ota1_flicker_exponent": exponent, "ota1_noise_temp_c": temperature}
+
+
+def folded_white(folder, feedback, ugf_hz):
+    """The density that, over the integrator's noise bandwidth (pi/2) beta UGF, gives the sampled variance of the
+    non-flicker part of OTA1's input noise, which rises above a few MHz where the second stage adds.
+
+    The spectrum less its fitted flicker is weighted by a single pole at beta UGF, the closed loop's corner while
+    integrating, and integrated over the whole .noise run.
+    """
+    rows = read_columns(folder / "ota1_noise" / "white.txt", 2, minimum_rows=8 * NOISE_POINTS_PER_DECADE)
+    frequency, power = rows[:, 0], rows[:, 1]
+    corner = feedback * ugf_hz
+    if frequency[-1] < 20 * corner:
+        raise BlockError(f"the noise run ends at {frequency[-1]:.4g} Hz, under 20 times the loop's corner")
+    weighted = power / (1 + (frequency / corner) ** 2)
+    variance = np.sum((weighted[1:] + weighted[:-1]) / 2 * np.diff(frequency))
+    return math.sqrt(variance / (math.pi / 2 * corner))
 
 
 def mim_values(header, netlist, sizes, folder):
@@ -600,6 +619,8 @@ def block_parameters(header, netlist, folder):
     figures["rppd_noise_ratio"] = rppd_noise(header, netlist, folder)
     figures.update(capacitors(header, netlist, folder))
     figures.update(phase_times(header, netlist, folder))
+    feedback = figures["ci1_pf"] / (figures["ci1_pf"] + figures["cs1_pf"] + figures["cx1_pf"])
+    figures["ota1_folded_nv"] = folded_white(folder, feedback, figures["ota1_ugf_mhz"] * 1e6) * 1e9
     return {name: float(value) for name, value in figures.items()}
 
 

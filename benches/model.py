@@ -23,10 +23,12 @@ PERIODS = 29
 BAND_HZ = 10e3
 FULL_SCALE_V = 0.75
 LEVEL_DBFS = -6.0
+FIT_TOP_DBFS = -30
 LIMITS = ROOT / "signoff" / "dsm.limits.toml"
 
 
 def compile_model(folder, top="dsm_model.sv"):
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / f"{Path(top).stem}.vvp"
     sources = [str(ROOT / "model" / name) for name in SOURCES + [top]]
@@ -69,7 +71,7 @@ def plusargs(parameters, level_dbfs=LEVEL_DBFS, temp_c=None):
         "slew2_v_per_us": parameters["ota1_slew_v_us"],
         "settle_ns": parameters["p2_ns"],
         "ota1_offset_v": ota1_offset, "comp_offset_v": comp_offset,
-        "white1_v_per_rthz": f"{parameters['ota1_white_nv'] * 1e-9:.6g}",
+        "white1_v_per_rthz": f"{parameters['ota1_folded_nv'] * 1e-9:.6g}",
         "flicker1_rms_v": f"{parameters['ota1_flicker_uv'] * 1e-6:.6g}",
     }
 
@@ -139,18 +141,37 @@ def corner(folder):
     image = compile_model(folder / "model")
     sndr, terms = model_sndr(image, plusargs(parameters), folder / "model")
     budget_lines(terms)
-    print_figures({"sndr_db": sndr, **terms, **parameters})
+    ota1_offset, comp_offset = offset_bars()
+    print_figures({"sndr_db": sndr, **terms, **parameters, "ota1_offset_bar_mv": ota1_offset * 1e3,
+                   "comp_offset_bar_mv": comp_offset * 1e3})
+
+
+def dynamic_range(levels, sndrs, fit_top=FIT_TOP_DBFS):
+    """Full scale less the level at which the straight line through SNDR against level at and below fit_top crosses
+    0 dB."""
+    levels, sndrs = np.asarray(levels, dtype=float), np.asarray(sndrs, dtype=float)
+    low = levels <= fit_top
+    if low.sum() < 3:
+        raise RecordError(f"{low.sum()} levels at or below {fit_top} dBFS, at least 3 needed")
+    slope, intercept = np.polyfit(levels[low], sndrs[low], 1)
+    if not 0.8 < slope < 1.2:
+        raise RecordError(f"SNDR rises {slope:.2f} dB a dB of level below {fit_top} dBFS, not about 1")
+    return float(intercept / slope)
 
 
 def sweep(parameter_file, levels, folder):
+    """SNDR at each level from saved block figures, written to folder/sndr_level.csv."""
     parameters = json.loads(Path(parameter_file).read_text())
     image = compile_model(folder)
-    rows = []
+    sndrs = []
     for level in levels:
         sndr, _ = model_sndr(image, plusargs(parameters, level), folder)
-        rows.append((level, sndr))
+        sndrs.append(sndr)
         print(f"{level:7.1f} dBFS  {sndr:6.2f} dB", flush=True)
-    return rows
+    lines = ["level_dbfs,sndr_db"] + [f"{level:.1f},{sndr:.3f}" for level, sndr in zip(levels, sndrs)]
+    (folder / "sndr_level.csv").write_text("\n".join(lines) + "\n")
+    print_figures({"peak_sndr_db": max(sndrs), "peak_level_dbfs": levels[int(np.argmax(sndrs))],
+                   "dynamic_range_db": dynamic_range(levels, sndrs)})
 
 
 def main(argv=None):

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, and the findings below were worked
 into it. A second reading of the plan and the specification added cases C1 to C3, and a review of the first
-landing and of the plan for the corners and the drawn leaves added R12 to R21. The table gives each failing
+landing and of the plan for the corners and the drawn leaves added R12 to R21. Every row now has its test or run. The table gives each failing
 case, its severity, the fix or the reason for none, and the test or run that covers it. A run that has not been
 made yet is marked as such. Figures name their runs in the README and the documents cited.
 
@@ -20,12 +20,12 @@ made yet is marked as such. Figures name their runs in the README and the docume
      - serious
      - Two equally good closed loops differ by more than 10 % in the peak of v1 over 256 clocks, so a free-running model cannot be compared with the transistors.
      - The model replays the transistor run's own VIN samples and decisions from the transistor v1 at READY, with this corner's block figures.
-     - Not built yet: the model and swing_error_pct are on the pending list. The modulator bench already prints swing1_v (0.40 V at tt).
+     - tests/test_replay.py: the ideal loop with a 2 mV offset misses the unperturbed peak by more than 10 % (kept, as the reason), the replay on that loop's own decisions with its offset follows it exactly, and a replay with a1 25 % high misses by more than 10 %. swing_error_pct at all four corners (0.03 to 0.37 %, effective offsets 0.96 to 1.30 mV within 0.05 mV of the fitted ones, in ``signoff sim signoff/dsm.toml modulator --corner tt,ss_hot,ss_cold,ff_cold``; the README gives the final CI run).
    * - R2
      - serious
      - 2^16 clocks hold 25.6 periods of 1 kHz, so the tone falls between bins.
      - 74,240 clocks, 29 periods. The SNDR code refuses a record without a whole number of periods.
-     - Not built yet: the model is on the pending list.
+     - tests/test_sndr.py: a record of 2^16 clocks (25.6 periods, tests/cases/sndr_records.py) raises, and the ideal loop over 74,240 clocks reads 84.3 dB. tests/test_model.py: the model without impairments gives exactly the ideal loop's bits. sndr at all four corners (doc/model.rst).
    * - R3
      - serious
      - The bias start-up conducts into the power-down clamps at ff, 125 C, 3.6 V, five times the 2 uA limit.
@@ -55,7 +55,7 @@ made yet is marked as such. Figures name their runs in the README and the docume
      - minor
      - READY came on the 34th edge after PD falls.
      - The count ends on the 32nd rising edge after PD falls, or the 33rd where PD falls just before an edge.
-     - The whole-macro benches refuse a run in which READY rises on another edge (32nd at tt). The sequencer bench with PD 0.1 ns before an edge is not built yet.
+     - seq_bench (tests/seq/seq_tb.sv) on the RTL and the gate netlist: PD falling mid-period with CLK high and low gives the 32nd edge, PD 0.1 ns before an edge the 32nd (33rd accepted), and 31 or 34 fails. The planted fault that ends the count one edge early is caught there. The whole-macro benches refuse a run in which READY rises on another edge.
    * - R9
      - minor
      - With VDDA up and VDDD down the level shifters settle at random, and VDDA current ranges from leakage to 410 uA.
@@ -70,7 +70,7 @@ made yet is marked as such. Figures name their runs in the README and the docume
      - minor
      - The noise budget counted the OTA's share twice and hid its flicker noise.
      - Switch kT/C, OTA1 thermal and OTA1 flicker noise are listed once each.
-     - Not built yet: the model's noise code and the OTA1 .noise run are on the pending list.
+     - tests/test_model.py: injected white noise of known density and 1/f noise of known in-band power each read their power within 0.5 dB, and the kT/C line reads 89.1 dB at 125 C for 1 pF. The model bench runs OTA1 .noise at every corner and prints each term beside its budget line; at ss_hot OTA1's folded white noise (85.5 dB) and flicker (85.7 dB) miss their lines of 90.1 and 89.3 dB while the SNDR row holds at 80.1 dB (doc/model.rst, doc/failures.rst).
    * - C1
      - serious
      - startup passes a bias that never starts, since a multiplier stuck at zero current also reads as settled.
@@ -85,7 +85,7 @@ made yet is marked as such. Figures name their runs in the README and the docume
      - serious
      - A rectangular window over a non-periodic bitstream leaves (v1[end] - v1[start])/a1 in every low bin and caps the SNDR near 58 dB.
      - The SNDR code removes the mean, applies a Hann window, takes bins 28 to 30 as the tone and corrects for the window's noise bandwidth.
-     - Not built yet: the rule is part of the model's entry on the pending list.
+     - tests/test_sndr.py: on an ideal-loop record whose v1 changes by 0.375 V the rectangular window reads 54.7 dB and the Hann window 84.3 dB, and on second-order shaped noise the rectangular window reads more than 10 dB low at each of eight seeds.
    * - R12
      - serious
      - A whole-macro clock cost 12.5 s of CPU, two thirds in the sequencer's standard cells, CI took 66 minutes on eight cores, and the modulator stopped in the standard cells' models at ss_cold and ss_hot.
@@ -105,7 +105,7 @@ made yet is marked as such. Figures name their runs in the README and the docume
      - serious
      - A circuit fault that patches only the schematic of a drawn leaf is not simulated once the extraction is.
      - The OTA1 compensation fault patches layout/ota1.py and cells/ota1.spice together, and the fault's build rebuilds the GDS.
-     - ``signoff run signoff/dsm.toml --only faults`` catches it at ota1_pm on the extraction (52.9 degrees at ff_cold). The model fault is not built yet.
+     - ``signoff run signoff/dsm.toml --only faults`` catches it at ota1_pm on the extraction (52.9 degrees at ff_cold). The model fault sits in int2_sc, which stays schematic: Cs2 and Cr2 exchange their sizes, sized beforehand on the ideal loop to read 68.7 dB, and the model reads 68.4 to 68.7 dB at the four corners, caught by sndr.
    * - R16
      - minor
      - The capacitor ratio of the extracted int1_sc reads 1/4 by construction, so a row on it cannot fail.
@@ -115,7 +115,7 @@ made yet is marked as such. Figures name their runs in the README and the docume
      - serious
      - PD rising while CLK is high, with CLK then held high, leaves clka_lv high through the clock gate's latch, and ls_up_clk draws about 2 uA.
      - clka_lv = GCLK AND NOT PD.
-     - The project row pd_current_parked at ff, 3.6 V, 125 C reads 0.018 uA, against 1.49 uA on a copy with the clock gate alone. The seq_bench case is not built yet.
+     - The project row pd_current_parked at ff, 3.6 V, 125 C reads 0.018 uA, against 1.49 uA on a copy with the clock gate alone. seq_bench's case parked_high checks clka_lv low after PD rises with CLK held high, on the RTL and the gate netlist, and the reset test counts no unknown output with CLK starting high.
    * - R18
      - minor
      - Co-simulation bridges would let the sequencer drive pda_lv low during the supply ramp.
@@ -125,14 +125,14 @@ made yet is marked as such. Figures name their runs in the README and the docume
      - serious
      - A rectangular window caps the model's SNDR near 58 dB.
      - Mean removed, Hann window, tone in bins 28 to 30, noise corrected for the window's noise bandwidth.
-     - Not built yet: the model is on the pending list.
+     - As C3, tests/test_sndr.py.
    * - R20
      - serious
      - OTA1's white noise counted only inside the band, while the integrator samples it over about 23 MHz.
      - The white part is injected each clock with its density times the noise bandwidth; only flicker is integrated over the band.
-     - Not built yet: the model and the OTA1 .noise run are on the pending list.
+     - tests/test_model.py: white noise of 300 nV per root hertz through (pi/2) 0.8 x 20 MHz reads its in-band power within 0.5 dB. The model bench prints the folded white term beside its budget line at every corner (doc/model.rst).
    * - R21
      - serious
      - The agreement replay misses the peak swing by more than 10 % without the first integrator's effective offset.
      - The replay takes the effective offset of int1_sc with ota1 from a short run at the same corner.
-     - Not built yet: the model and swing_error_pct are on the pending list.
+     - tests/test_replay.py: the replay with a known 2 mV offset follows the loop, and without it drifts by a1 x 255 x 2 mV. The modulator bench prints effective_offset_mv beside fitted_offset_mv and swing_error_pct at all four corners (0.03 to 0.37 %, effective offsets 0.96 to 1.30 mV within 0.05 mV of the fitted ones, in ``signoff sim signoff/dsm.toml modulator --corner tt,ss_hot,ss_cold,ff_cold``; the README gives the final CI run).

@@ -220,3 +220,31 @@ An early version of scripts/rules.py reported a violation for wide Metal1 lines 
 ``EdgePairs.with_distance(0, limit)`` had been matched to its (length, inverse) form, which keeps every pair of
 nonzero distance. The third argument is now given (``with_distance(0, limit, False)``), and the 0.25 um test
 case covers it.
+
+OTA1 noise above its budget lines
+---------------------------------
+
+The first model runs (``signoff sim signoff/dsm.toml model --corner tt,ss_hot,ss_cold,ff_cold``) put OTA1's
+folded white noise 85.5 dB and its flicker 85.7 dB below the tone at ss_hot, against budget lines of 90.1 dB
+and 89.3 dB. The input-referred density has its minimum of 15.8 nV per root hertz near 1 MHz and rises above it
+as the second stage adds, and the integrator samples it through about 25 MHz, so the density that folds is
+31.8 nV. The flicker falls as 1/f^1.05, and an exploratory .noise run of the device contributions at 1 kHz, not
+kept as a bench, put about three quarters of it in the input pair and a quarter in the PMOS mirror. The SNDR row still holds at every corner (80.1 dB at
+ss_hot, 81.1 dB at tt), so OTA1 was not resized. The model samples the folded density rather than the floor,
+which the first version of the block runs reported.
+
+Mean removal and the Hann window
+--------------------------------
+
+The first SNDR code removed the plain mean of the record. On second-order shaped noise of known power it read up
+to 4.7 dB more noise than the record holds, all of it in bin 1. The plain mean of a shaped record carries the
+change of the loop's state across it, divided by the record's length, and the Hann window turns that constant
+into a component of a quarter of its size in bin 1. The mean is now weighted by the window, and the known-answer
+test averages eight fixed-seed records within 0.5 dB.
+
+Clock buffer removed by the flow
+--------------------------------
+
+The stock flow's ``remove_buffers`` before global placement deleted the sg13g2_buf_4 that the RTL places on
+CLK, and the clock tree then started at the pin. flow/floorplan.tcl marks the instance dont_touch, so the tree
+is built behind it as in the co-simulated gate netlist.

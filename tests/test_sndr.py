@@ -78,3 +78,15 @@ def test_truncated_empty_and_garbled_records_raise():
         sndr(np.zeros(N))
     with pytest.raises(RecordError):
         band_power(white(N, 1e-3, 0)[:100], CLOCK_HZ, BAND_HZ, length=N)
+
+
+def test_dynamic_range_of_a_line_and_its_refusals():
+    from benches.model import dynamic_range
+    levels = np.arange(-80.0, 1.0, 2.0)
+    sndrs = np.minimum(levels + 86.0, 80.0 - 0.5 * (levels + 10).clip(0) ** 2)
+    assert dynamic_range(levels, sndrs) == pytest.approx(86.0, abs=0.01)
+    assert dynamic_range(levels[::-1], sndrs[::-1]) == pytest.approx(86.0, abs=0.01)
+    with pytest.raises(RecordError):
+        dynamic_range(levels[-5:], sndrs[-5:])
+    with pytest.raises(RecordError):
+        dynamic_range(levels, np.full(levels.size, 40.0))

@@ -1,0 +1,336 @@
+vineyard-sigma datasheet
+========================
+
+vineyard-sigma is a second-order, single-bit switched-capacitor delta-sigma modulator for the sensor channel of
+an industrial controller, built as a hard macro on IHP SG13G2. It samples at 2.56 MHz with an oversampling ratio
+of 128 for a 10 kHz band and delivers a bitstream whose density of ones follows the input. The analog core runs
+from VDDA (3.0 V to 3.6 V) on sg13_hv devices, cap_cmim capacitors and rppd resistors. A sequencer of
+sg13g2_stdcell cells runs from VDDD (1.08 V to 1.32 V), handles power-down and wake-up, and reaches the core
+through hv level shifters. The macro works from -40 C to 125 C.
+
+Two delaying integrators in the Boser-Wooley arrangement (a1 = 1/4, a2 = 1/2, a2 b2 = 1/4) give the noise
+transfer function (1 - z^-1)^2. Both amplifiers are two-stage Miller OTAs sized by the Allen-Holberg procedure
+(doc/ota1_sizing.rst). The first integrator's amplifier (ota1) and its capacitors and switches (int1_sc) are drawn
+with the kit's own device cells.
+
+Block diagram
+-------------
+
+::
+
+                VDDD domain                  |            VDDA domain
+    CLK ---->+-----------+ clka_lv +-----------+ clka +--------+ p1 p1d p2 p2d, selp seln
+    PD  ---->|  dsm_seq  |-------->| ls_up_clk |----->| clkgen |------------> int1_sc, int2_sc, comp
+             |           | pda_lv  +-----------+      +--------+
+    READY <--|           |-------->| ls_up     |-----> pda ----> bias --ib1--> ota1, --ib2--> ota2
+    DOUT  <--|           | rsta_lv +-----------+
+             |           |-------->| ls_up     |-----> rst ----> reset switches of int1_sc and int2_sc
+             |           | d_lv    +-----------+
+             |           |<--------| ls_dn     |<----- d <-- comp <-- v2 <-- int2_sc+ota2 <-- v1 <-- int1_sc+ota1 <-- VIN
+             +-----------+         +-----------+
+
+Pins
+----
+
+========== ========= ===================== ===========================================================================
+Pin        Direction Level                 Function
+========== ========= ===================== ===========================================================================
+VDDA       supply    3.0 V to 3.6 V        analog supply
+VDDD       supply    1.08 V to 1.32 V      logic supply
+VSS        supply    0 V                   common ground
+VIN        input     VCM +/- 0.75 V        signal, sampled on Cs1 (1 pF) at the end of phase 1
+VCM        input     1.5 V                 common mode
+VREFP      input     2.25 V                positive reference, VCM + 0.75 V
+VREFN      input     0.75 V                negative reference, VCM - 0.75 V
+CLK        input     VDDD logic            2.56 MHz sample clock, phase 1 while high
+PD         input     VDDD logic            power-down, active high, asynchronous
+DOUT       output    VDDD logic            bitstream, changes on the falling edge of CLK, 0 while READY is low
+READY      output    VDDD logic            conversion valid
+========== ========= ===================== ===========================================================================
+
+Full scale is +/- 0.75 V about VCM, and the density of ones on DOUT is (1 + (VIN - VCM)/0.75 V)/2.
+
+Operating conditions
+--------------------
+
+====================================== =========== =========== =========== ======
+Parameter                              Min         Typ         Max         Unit
+====================================== =========== =========== =========== ======
+VDDA                                   3.0         3.3         3.6         V
+VDDD                                   1.08        1.2         1.32        V
+Junction temperature                   -40         27          125         C
+CLK frequency                                      2.56                    MHz
+Input source impedance (VIN)                       1                       kOhm
+Source impedance of VCM, VREFP, VREFN              100                     Ohm
+Load on DOUT and READY                             20                      fF
+====================================== =========== =========== =========== ======
+
+The benches drive CLK and PD from 1.2 V sources with 1 ns edges through 100 Ohm, and the input and references
+through the impedances above.
+
+Electrical characteristics
+--------------------------
+
+Typical is tt (3.3 V, 1.2 V, 27 C). Min and max are taken over the four sign-off corners tt, ss_hot (3.0 V,
+1.08 V, 125 C, wcs passives), ss_cold (3.0 V, 1.08 V, -40 C, wcs) and ff_cold (3.6 V, 1.32 V, -40 C, bcs). The
+source column says whether a figure comes from the model, the schematic or an extracted layout. "Extracted"
+means that OTA1 and int1_sc are their extracted layouts and every other block its schematic with estimated wire
+loads. Every figure comes from the final CI run named in the README (``signoff run signoff/dsm.toml``) unless it
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 8 8 12 8 22
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Source, bench
+   * - SNDR, -6 dBFS, 1 kHz, 10 kHz band
+     - MODEL_MIN
+     - MODEL_TT
+     - MODEL_MAX
+     - 78 min
+     - dB
+     - model with extracted block figures, model
+   * - Peak SNDR (level)
+     -
+     - SWEEP_PEAK
+     -
+     -
+     - dB
+     - model, ``make sweep``
+   * - Dynamic range
+     - SWEEP_DR_WORST
+     - SWEEP_DR_TT
+     -
+     -
+     - dB
+     - model, ``make sweep``
+   * - Tone of a -6 dBFS 10 kHz sine
+     - TONE_MIN
+     - TONE_TT
+     - TONE_MAX
+     - -6.3 to -5.7
+     - dBFS
+     - transistors, extracted, modulator
+   * - DC error at +/- half scale
+     -
+     - DC_TT
+     -
+     - 5 max
+     - mV
+     - transistors, extracted, dsm_dc
+   * - Model against transistors, peak swing of v1
+     - AGREE_MIN
+     - AGREE_TT
+     - AGREE_MAX
+     - 10 max
+     - %
+     - model replay against transistors, modulator
+   * - Active power, both supplies
+     -
+     - POWER_TT
+     -
+     - 2.0 max
+     - mW
+     - transistors, extracted, modulator
+   * - Power-down current on VDDA, 3.6 V, 125 C, ff
+     -
+     -
+     - PD_A
+     - 2 max
+     - uA
+     - transistors, schematic and extracted, pd_current
+   * - Power-down current on VDDD, 1.32 V, 125 C, ff
+     -
+     -
+     - PD_D
+     - reported
+     - uA
+     - transistors, pd_current
+   * - Wake-up of the bias after PD falls
+     - WAKE_B_MIN
+     - WAKE_B_TT
+     - WAKE_B_MAX
+     - 5 max
+     - us
+     - transistors, extracted, modulator
+   * - Wake-up of OTA1 after PD falls
+     - WAKE_O_MIN
+     - WAKE_O_TT
+     - WAKE_O_MAX
+     - 5 max
+     - us
+     - transistors, extracted, modulator
+   * - READY after PD falls
+     - 32
+     - 32
+     - 33
+     -
+     - CLK edges
+     - RTL and gate netlist, seq_bench; transistors, modulator
+   * - OTA1 DC gain
+     - OTA1_GAIN_MIN
+     - OTA1_GAIN_TT
+     - OTA1_GAIN_MAX
+     - 60 min
+     - dB
+     - extracted, ota1_ac
+   * - OTA1 unity-gain frequency, 3 pF
+     - OTA1_UGF_MIN
+     - OTA1_UGF_TT
+     - OTA1_UGF_MAX
+     - 15 min
+     - MHz
+     - extracted, ota1_ac
+   * - OTA1 phase margin, 3 pF
+     - OTA1_PM_MIN
+     - OTA1_PM_TT
+     - OTA1_PM_MAX
+     - 55 min
+     - deg
+     - extracted, ota1_ac
+   * - OTA2 phase margin, 1 pF
+     - OTA2_PM_MIN
+     - OTA2_PM_TT
+     - OTA2_PM_MAX
+     - 55 min
+     - deg
+     - schematic, ota2_ac
+   * - OTA1 offset, mean +/- 3 sigma, 30 samples
+     - OFFSET1_LOW
+     -
+     - OFFSET1_HIGH
+     - +/- 10
+     - mV
+     - extracted, ota1_offset at tt
+   * - Comparator offset, mean +/- 3 sigma, 30 samples
+     - OFFSETC_LOW
+     -
+     - OFFSETC_HIGH
+     - +/- 30
+     - mV
+     - schematic, comp_offset at tt
+   * - OTA1 input noise, white floor
+     - NOISE_W_MIN
+     - NOISE_W_TT
+     - NOISE_W_MAX
+     -
+     - nV/sqrt(Hz)
+     - estimate from .noise, extracted, model
+   * - OTA1 input noise, flicker from 34.5 Hz to 10 kHz
+     - NOISE_F_MIN
+     - NOISE_F_TT
+     - NOISE_F_MAX
+     -
+     - uV rms
+     - estimate from .noise, extracted, model
+
+Power-down and wake-up
+----------------------
+
+PD high stops the analog clock, clamps the bias and both amplifiers and holds the integrators in reset, so the
+core draws leakage only. READY and DOUT are low. PD falling releases the bias at once (pda follows PD). A
+two-stage synchroniser then opens the clock gate, and READY rises and the integrators leave reset together on
+the 32nd rising CLK edge after PD falls, or the 33rd where PD falls within the synchroniser's window just before
+an edge. DOUT carries the decision of each clock from the following falling edge of CLK.
+
+::
+
+    CLK    _|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_|‾|_
+    PD     ‾‾‾‾‾\_______________ ... ____________________
+    bias          settles within WAKE_B_MAX us
+    clka   _____________|‾|_|‾|_ ... _|‾|_|‾|_|‾|_|‾|_     from the 3rd rising edge
+    rst    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾\_______________ on the 32nd rising edge
+    READY  _____________________ ... ______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    DOUT   _____________________ ... __________X___X___X__ on each falling edge
+
+.. image:: wake_up.png
+
+WAKE_CAPTION
+
+PD rising stops the analog clock at once, also where CLK is high and then held high, clears READY and DOUT and
+puts the integrators back in reset. The power-down current does not depend on CLK.
+
+Power-up order
+--------------
+
+PD is the sequencer's only reset, so PD must be high before VDDD rises and stay high until both supplies are in
+range. The supplies may then come up in either order, because a missing VDDD reads in the core as power-down and
+reset, with the analog clock low. doc/power_up.rst records the runs of both orders.
+
+Noise
+-----
+
+The SNDR row is held by the behavioural model (doc/model.rst), which takes its block figures from simulations at
+each corner. OTA1's noise in the model is an estimate from ``.noise``, because ngspice has no periodic noise
+analysis and its devices are silent in transient. Each term below is the in-band power against a -6 dBFS tone,
+printed by the model bench beside its budget line.
+
+NOISE_TABLE
+
+.. image:: model_spectrum.png
+
+SPECTRUM_CAPTION
+
+.. image:: sndr_level.png
+
+SWEEP_CAPTION
+
+.. image:: ota1_open_loop.png
+
+OPEN_LOOP_CAPTION
+
+Crossings
+---------
+
+Each block's shortest bench ran once at the crossings of the ranges (ss at -40 C and 125 C with VDDA 3.6 V and
+VDDD 1.08 V, ff at -40 C and 125 C with VDDA 3.0 V and VDDD 1.32 V, tt with both passive extremes), and the
+modulator at ss with VDDA 3.6 V and VDDD 1.08 V, cold and hot. Every row holds there, and supply sequencing at
+ff 125 C and ss -40 C holds power-down with VDDD missing (doc/crossings.rst).
+
+Drawn leaves
+------------
+
+============ =========== ==================================================================================
+Leaf         Area (um2)  Contents
+============ =========== ==================================================================================
+ota1         AREA_OTA1   OTA1 with Cc and Rz and its bias mirror, common-centroid input pair between dummies
+int1_sc      AREA_INT1   Cs1 and Ci1 as ten 0.5 pF units in a common-centroid array, switches, reset switch
+============ =========== ==================================================================================
+
+Both pass the kit's DRC deck and LVS, and their extractions are simulated in every bench that uses them
+(doc/layout.rst).
+
+.. image:: ota1_layout.png
+
+.. image:: int1_sc_layout.png
+
+Sequencer
+---------
+
+The sequencer's self-checking testbench (tests/seq/) passes on the RTL and on the synthesised gate netlist with
+the kit's Verilog cell models, and its reset test finds no unknown output from PD high onward, with CLK starting
+low or high. The stock OpenROAD flow routes it with no violation, and it meets setup and hold at the slow and
+fast corners with a 5 % derate (doc/flow.rst).
+
+SEQ_TABLE
+
+Not verified
+------------
+
+- The SNDR row is held by the model, not by a transistor run of the 74,240 clocks it needs. The model leaves out
+  OTA2's noise, comparator hysteresis and metastability, clock jitter, reference settling and non-linearity of
+  capacitors and switches (doc/model.rst).
+- OTA1's noise is an estimate from ``.noise``. No periodic noise analysis was run.
+- Only ota1 and int1_sc are drawn. Every other block is a schematic with estimated wire loads, and the
+  sequencer's routed layout is not placed into the macro. No DRC or LVS of the whole macro was run.
+- Mismatch was run on OTA1's and the comparator's offsets only (30 fixed-seed samples at tt).
+- The whole-macro runs co-simulate the sequencer's gate netlist; its transistors run in pd_current, the power-up
+  runs and the sequencer's share of active power.
+- The flow's timing uses one nominal extraction for both corners, and no recovery or removal check on the
+  asynchronous reset, which the SDC leaves as a false path from PD.

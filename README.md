@@ -109,10 +109,17 @@ Longer runs outside CI, whose results the documents record:
     make crosscheck   # the macro at tt with the sequencer on transistors against the co-simulated one
     make timing       # 20 clocks of the macro at tt and ss_cold, points and CPU seconds a clock
     make crossings    # each block's shortest bench at the crossings of the ranges (doc/crossings.rst)
+    make sweep        # the model's SNDR over input level at tt and ss_hot (doc/datasheet.rst)
+    make seq          # the sequencer's testbench and reset test alone
+    make flow         # the sequencer through the stock OpenROAD flow alone (doc/flow.rst)
+
+The datasheet's plots are drawn by scripts/datasheet_plots.py from the records of those runs; its `--help` gives
+the commands.
 
 The project needs ngspice 45 with the kit's OSDI models and its XSPICE d_cosim with Icarus Verilog (ivlng),
-Icarus Verilog, Yosys with read_slang, KLayout with its Python module, Magic and Netgen (for signoff's LVS and
-extraction), GNU make, Python 3 with numpy and pytest, the IHP SG13G2 kit under `$PDK_ROOT` (sg13g2_stdcell, the
+Icarus Verilog (the behavioural model, the sequencer's testbench and the co-simulation), Yosys with read_slang,
+OpenROAD-flow-scripts at `$FLOW_HOME` with OpenROAD and OpenSTA, KLayout with its Python module, Magic and Netgen
+(for signoff's LVS and extraction), GNU make, Python 3 with numpy, pytest and matplotlib (the datasheet's plots), the IHP SG13G2 kit under `$PDK_ROOT` (sg13g2_stdcell, the
 ngspice models and the KLayout technology with its PCells), and `signoff`, the project's sign-off tool. The last
 line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. Rows of the specification that are not
 met or not built yet are listed in signoff/pending, which `make check` prints.
@@ -125,9 +132,12 @@ met or not built yet are listed in signoff/pending, which `make check` prints.
 | layout/ | one KLayout script a drawn leaf, placing the kit's PCells and drawing their wires |
 | top/ | the analog core and the macro, with estimated wire loads, and the sequencer's co-simulation wrapper |
 | rtl/ | the sequencer in SystemVerilog and its constraints |
+| model/ | the real-number SystemVerilog model of the modulator and its replay of the first integrator |
+| flow/ | the sequencer's configuration and script for the stock OpenROAD flow |
 | scripts/ | synthesis, the generator of the sequencer's SPICE gate netlist, the own rule measurement, layout pictures |
-| benches/ | ngspice decks, the whole-macro bench driver and the co-simulation bridges |
-| measure/ | measurement code: loop gain, bitstream tone and DC, settling, worst case |
+| benches/ | ngspice decks, the whole-macro bench driver, the co-simulation bridges, the block runs and the model's bench, the sequencer's testbench driver |
+| measure/ | measurement code: loop gain, bitstream tone and DC, SNDR, settling, worst case |
+| tests/ | unit tests of the measurement code and the model, the sequencer's testbench (tests/seq/), planted faults (tests/faults/) |
 | signoff/ | the sign-off configurations, the locked limits, the leaves' own limits and the pending list |
 | crossings/ | the corners at the crossings of the ranges, for `make crossings` |
-| doc/ | sizing, layout, crossings, design review, simulation time, power-up runs and design failures |
+| doc/ | datasheet, model, sizing, layout, flow, crossings, design review, simulation time, power-up runs and design failures |
