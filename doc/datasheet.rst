@@ -90,50 +90,50 @@ names another run.
      - Unit
      - Source, bench
    * - SNDR, -6 dBFS, 1 kHz, 10 kHz band
-     - MODEL_MIN
-     - MODEL_TT
-     - MODEL_MAX
+     - 80.1
+     - 81.1
+     - 81.7
      - 78 min
      - dB
      - model with extracted block figures, model
-   * - Peak SNDR (level)
+   * - Peak SNDR at tt (level)
      -
-     - SWEEP_PEAK
+     - 82.9 (-2 dBFS)
      -
      -
      - dB
      - model, ``make sweep``
    * - Dynamic range
-     - SWEEP_DR_WORST
-     - SWEEP_DR_TT
+     - 86.8
+     - 87.9
      -
      -
      - dB
      - model, ``make sweep``
    * - Tone of a -6 dBFS 10 kHz sine
-     - TONE_MIN
-     - TONE_TT
-     - TONE_MAX
+     - -6.02
+     - -6.02
+     - -6.01
      - -6.3 to -5.7
      - dBFS
      - transistors, extracted, modulator
    * - DC error at +/- half scale
      -
-     - DC_TT
+     - 1.19
      -
      - 5 max
      - mV
      - transistors, extracted, dsm_dc
    * - Model against transistors, peak swing of v1
-     - AGREE_MIN
-     - AGREE_TT
-     - AGREE_MAX
+     - 0.03
+     - 0.03
+     - 0.37
      - 10 max
      - %
      - model replay against transistors, modulator
    * - Active power, both supplies
      -
-     - POWER_TT
+     - 1.13
      -
      - 2.0 max
      - mW
@@ -141,28 +141,28 @@ names another run.
    * - Power-down current on VDDA, 3.6 V, 125 C, ff
      -
      -
-     - PD_A
+     - 0.018
      - 2 max
      - uA
      - transistors, schematic and extracted, pd_current
    * - Power-down current on VDDD, 1.32 V, 125 C, ff
      -
      -
-     - PD_D
+     - 1.88
      - reported
      - uA
      - transistors, pd_current
    * - Wake-up of the bias after PD falls
-     - WAKE_B_MIN
-     - WAKE_B_TT
-     - WAKE_B_MAX
+     - 0.41
+     - 0.48
+     - 0.76
      - 5 max
      - us
      - transistors, extracted, modulator
    * - Wake-up of OTA1 after PD falls
-     - WAKE_O_MIN
-     - WAKE_O_TT
-     - WAKE_O_MAX
+     - 0.58
+     - 0.58
+     - 0.98
      - 5 max
      - us
      - transistors, extracted, modulator
@@ -174,58 +174,58 @@ names another run.
      - CLK edges
      - RTL and gate netlist, seq_bench; transistors, modulator
    * - OTA1 DC gain
-     - OTA1_GAIN_MIN
-     - OTA1_GAIN_TT
-     - OTA1_GAIN_MAX
+     - 84.7
+     - 85.4
+     - 85.6
      - 60 min
      - dB
      - extracted, ota1_ac
    * - OTA1 unity-gain frequency, 3 pF
-     - OTA1_UGF_MIN
-     - OTA1_UGF_TT
-     - OTA1_UGF_MAX
+     - 20.3
+     - 26.0
+     - 33.8
      - 15 min
      - MHz
      - extracted, ota1_ac
    * - OTA1 phase margin, 3 pF
-     - OTA1_PM_MIN
-     - OTA1_PM_TT
-     - OTA1_PM_MAX
+     - 63.6
+     - 66.6
+     - 69.6
      - 55 min
      - deg
      - extracted, ota1_ac
    * - OTA2 phase margin, 1 pF
-     - OTA2_PM_MIN
-     - OTA2_PM_TT
-     - OTA2_PM_MAX
+     - 68.0
+     - 70.8
+     - 73.4
      - 55 min
      - deg
      - schematic, ota2_ac
    * - OTA1 offset, mean +/- 3 sigma, 30 samples
-     - OFFSET1_LOW
+     - -2.85
      -
-     - OFFSET1_HIGH
+     - 5.87
      - +/- 10
      - mV
      - extracted, ota1_offset at tt
    * - Comparator offset, mean +/- 3 sigma, 30 samples
-     - OFFSETC_LOW
+     - -9.77
      -
-     - OFFSETC_HIGH
+     - 14.19
      - +/- 30
      - mV
      - schematic, comp_offset at tt
    * - OTA1 input noise, white floor
-     - NOISE_W_MIN
-     - NOISE_W_TT
-     - NOISE_W_MAX
+     - 10.0
+     - 12.4
+     - 15.8
      -
      - nV/sqrt(Hz)
      - estimate from .noise, extracted, model
    * - OTA1 input noise, flicker from 34.5 Hz to 10 kHz
-     - NOISE_F_MIN
-     - NOISE_F_TT
-     - NOISE_F_MAX
+     - 9.3
+     - 11.1
+     - 13.8
      -
      - uV rms
      - estimate from .noise, extracted, model
@@ -243,7 +243,7 @@ an edge. DOUT carries the decision of each clock from the following falling edge
 
     CLK    _|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_|‾|_
     PD     ‾‾‾‾‾\_______________ ... ____________________
-    bias          settles within WAKE_B_MAX us
+    bias          settles within 0.76 us
     clka   _____________|‾|_|‾|_ ... _|‾|_|‾|_|‾|_|‾|_     from the 3rd rising edge
     rst    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾\_______________ on the 32nd rising edge
     READY  _____________________ ... ______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
@@ -251,7 +251,10 @@ an edge. DOUT carries the decision of each clock from the following falling edge
 
 .. image:: wake_up.png
 
-WAKE_CAPTION
+Wake-up of the macro at tt: PD, the bias node ib1, v1 - VCM at the output of OTA1 and READY, from the record
+of ``signoff sim signoff/dsm.toml modulator --corner tt,ss_hot,ss_cold,ff_cold`` on the tree of commit cc84a43
+(PD falls at 0.978 us, READY rises 12.5 us later, and the -6 dBFS 10 kHz sine starts at READY). Drawn by
+scripts/datasheet_plots.py.
 
 PD rising stops the analog clock at once, also where CLK is high and then held high, clears READY and DOUT and
 puts the integrators back in reset. The power-down current does not depend on CLK.
@@ -271,19 +274,40 @@ each corner. OTA1's noise in the model is an estimate from ``.noise``, because n
 analysis and its devices are silent in transient. Each term below is the in-band power against a -6 dBFS tone,
 printed by the model bench beside its budget line.
 
-NOISE_TABLE
+``signoff run signoff/dsm.toml`` in the final CI run, model bench. The OTA1 terms are estimates from ``.noise``.
+
+=========================== ======= ======= ======= ======= ===========
+Term, dB below the tone     tt      ss_hot  ss_cold ff_cold budget line
+=========================== ======= ======= ======= ======= ===========
+switch kT/C, 2 kT/Cs1       90.4    89.6    91.9    91.0    89.1
+OTA1 white, folded          86.8    85.5    88.3    88.0    90.1
+OTA1 flicker                87.6    85.7    88.5    89.2    89.3
+SNDR (dB)                   81.1    80.1    81.6    81.7    78 min
+=========================== ======= ======= ======= ======= ===========
+
+OTA1's two lines miss their budget lines at every corner, because its input noise rises above 1 MHz as the
+second stage adds and the integrator samples it over about 25 MHz, and its flicker is higher than planned. The
+SNDR row still holds with 2.1 dB to spare at ss_hot (doc/failures.rst).
 
 .. image:: model_spectrum.png
 
-SPECTRUM_CAPTION
+Output spectrum of the model at ss_hot, the corner of the lowest SNDR, from the bitstream of
+``signoff sim signoff/dsm.toml model --corner ss_hot,ss_cold,ff_cold`` on the tree of commit cc84a43 (the same
+80.1 dB as the final CI run): 74,240 bits, window-weighted mean removed, Hann window, 0 dBFS being the peak bin of
+a full-scale sine. Drawn by scripts/datasheet_plots.py.
 
 .. image:: sndr_level.png
 
-SWEEP_CAPTION
+SNDR of the model against input level at tt and ss_hot, from ``make sweep`` on the tree of commit cc84a43 (-80
+to 0 dBFS in steps of 2 dB, block figures of both corners on the extracted leaves). The peak is 82.9 dB (tt) and
+81.9 dB (ss_hot) at -2 dBFS, the loop overloads at 0 dBFS (38.5 dB), and the dynamic range, from the straight line
+through the levels up to -30 dBFS, is 87.9 dB (tt) and 86.8 dB (ss_hot). Drawn by scripts/datasheet_plots.py.
 
 .. image:: ota1_open_loop.png
 
-OPEN_LOOP_CAPTION
+OTA1 open-loop gain and phase into 3 pF at the four corners, extracted, from the RC loop-closing records of
+``signoff sim signoff/dsm.toml ota1_ac --corner tt,ss_hot,ss_cold,ff_cold --samples 0`` on the tree of commit
+cc84a43, from a decade above the closing loop's corner. Drawn by scripts/datasheet_plots.py.
 
 Crossings
 ---------
@@ -299,8 +323,8 @@ Drawn leaves
 ============ =========== ==================================================================================
 Leaf         Area (um2)  Contents
 ============ =========== ==================================================================================
-ota1         AREA_OTA1   OTA1 with Cc and Rz and its bias mirror, common-centroid input pair between dummies
-int1_sc      AREA_INT1   Cs1 and Ci1 as ten 0.5 pF units in a common-centroid array, switches, reset switch
+ota1         4,210   OTA1 with Cc and Rz and its bias mirror, common-centroid input pair between dummies
+int1_sc      17,813   Cs1 and Ci1 as ten 0.5 pF units in a common-centroid array, switches, reset switch
 ============ =========== ==================================================================================
 
 Both pass the kit's DRC deck and LVS, and their extractions are simulated in every bench that uses them
@@ -318,7 +342,17 @@ the kit's Verilog cell models, and its reset test finds no unknown output from P
 low or high. The stock OpenROAD flow routes it with no violation, and it meets setup and hold at the slow and
 fast corners with a 5 % derate (doc/flow.rst).
 
-SEQ_TABLE
+========================================= ========= =========
+Figure                                    Value     Limit
+========================================= ========= =========
+testbench failures, RTL and gate netlist  0         0
+unknown outputs, reset test               0         0
+setup slack, slow corner                  95.38 ns  0 min
+hold slack, slow corner                   0.29 ns   0 min
+setup slack, fast corner                  95.35 ns  0 min
+hold slack, fast corner                   0.12 ns   0 min
+routing violations                        0         0
+========================================= ========= =========
 
 Not verified
 ------------

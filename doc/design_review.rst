@@ -20,7 +20,7 @@ made yet is marked as such. Figures name their runs in the README and the docume
      - serious
      - Two equally good closed loops differ by more than 10 % in the peak of v1 over 256 clocks, so a free-running model cannot be compared with the transistors.
      - The model replays the transistor run's own VIN samples and decisions from the transistor v1 at READY, with this corner's block figures.
-     - tests/test_replay.py: the ideal loop with a 2 mV offset misses the unperturbed peak by more than 10 % (kept, as the reason), the replay on that loop's own decisions with its offset follows it exactly, and a replay with a1 25 % high misses by more than 10 %. swing_error_pct at all four corners (0.03 to 0.37 %, effective offsets 0.96 to 1.30 mV within 0.05 mV of the fitted ones, in ``signoff sim signoff/dsm.toml modulator --corner tt,ss_hot,ss_cold,ff_cold``; the README gives the final CI run).
+     - tests/test_replay.py: the ideal loop with a 2 mV offset misses the unperturbed peak by more than 10 % (kept, as the reason), the replay on that loop's own decisions with its offset follows it exactly, and a replay with a1 25 % high misses by more than 10 %. swing_error_pct at all four corners (0.03 to 0.37 %, effective offsets 0.96 to 1.30 mV within 0.06 mV of the fitted ones, in ``signoff sim signoff/dsm.toml modulator --corner tt,ss_hot,ss_cold,ff_cold``; the README gives the final CI run).
    * - R2
      - serious
      - 2^16 clocks hold 25.6 periods of 1 kHz, so the tone falls between bins.
@@ -135,4 +135,4 @@ made yet is marked as such. Figures name their runs in the README and the docume
      - serious
      - The agreement replay misses the peak swing by more than 10 % without the first integrator's effective offset.
      - The replay takes the effective offset of int1_sc with ota1 from a short run at the same corner.
-     - tests/test_replay.py: the replay with a known 2 mV offset follows the loop, and without it drifts by a1 x 255 x 2 mV. The modulator bench prints effective_offset_mv beside fitted_offset_mv and swing_error_pct at all four corners (0.03 to 0.37 %, effective offsets 0.96 to 1.30 mV within 0.05 mV of the fitted ones, in ``signoff sim signoff/dsm.toml modulator --corner tt,ss_hot,ss_cold,ff_cold``; the README gives the final CI run).
+     - tests/test_replay.py: the replay with a known 2 mV offset follows the loop, and without it drifts by a1 x 255 x 2 mV. The modulator bench prints effective_offset_mv beside fitted_offset_mv and swing_error_pct at all four corners (0.03 to 0.37 %, effective offsets 0.96 to 1.30 mV within 0.06 mV of the fitted ones, in ``signoff sim signoff/dsm.toml modulator --corner tt,ss_hot,ss_cold,ff_cold``; the README gives the final CI run).

@@ -102,8 +102,9 @@ every low bin, and the ideal loop over a record whose v1 changes by 0.375 V read
 Results
 -------
 
-``signoff sim signoff/dsm.toml model --corner tt,ss_hot,ss_cold,ff_cold``, block figures from the extracted
-OTA1 and int1_sc and the other blocks' schematics. Each OTA1 noise term is an estimate from ``.noise``.
+The model bench in the final CI run (``signoff run signoff/dsm.toml`` on commit cc84a43), block figures from the
+extracted OTA1 and int1_sc and the other blocks' schematics. ``signoff sim signoff/dsm.toml model --corner
+CORNER`` repeats a column. Each OTA1 noise term is an estimate from ``.noise``.
 
 =========================== ======= ======= ======= ======= ===========
 Figure                      tt      ss_hot  ss_cold ff_cold budget
@@ -132,6 +133,18 @@ short transistor run of the same core without the comparator, with VIN at VCM an
 as the drift of v1 over 24 clocks divided by a1. The bench prints ``swing_error_pct``, the difference of the
 peaks of abs(v1 - VCM) over the 256 clocks in per cent of the transistors', with ``effective_offset_mv`` and,
 for comparison only, ``fitted_offset_mv``, the offset that a least-squares fit of the run's own v1 steps shows.
+
+=========================== ======= ======= ======= ======= ===========
+Figure, final CI run        tt      ss_hot  ss_cold ff_cold limit
+=========================== ======= ======= ======= ======= ===========
+swing_error_pct             0.03    0.22    0.11    0.37    10 max
+swing1_v, transistors (V)   0.457   0.434   0.443   0.470
+effective_offset_mv         1.169   1.300   0.961   1.182
+fitted_offset_mv            1.191   1.308   0.971   1.233
+=========================== ======= ======= ======= ======= ===========
+
+The short run's offset lies within 0.06 mV of the fitted one, well inside the 0.3 mV that the replay needs over
+256 clocks.
 
 Not modelled
 ------------

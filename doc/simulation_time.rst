@@ -88,15 +88,16 @@ tt         443                 2.89                TSTEP 1 ns, TMAX 10 ns, gear,
 ss_cold    447                 3.02                the same
 ========== =================== =================== ============================================
 
-In the final CI run (``bash .ci/run`` on commit 277c654, eight cores, every whole-macro run in parallel) a
-modulator run of 321.5 clocks took 1,129 to 1,190 s of CPU (3.5 to 3.7 s a clock, the power-down clocks
-included), the sequencer's transistor deck at tt 85 s more, and a dsm_dc run of 193.5 clocks about 700 s. At
-ff_cold the first attempt stopped as PD fell and the second, with TMAX 5 ns and reltol=1e-4, took 1,573 s. The
+In the final CI run (``bash .ci/run`` on commit cc84a43, eight cores, every whole-macro run in parallel) a
+modulator run of 321.5 clocks took 1,088 to 1,123 s of CPU in ngspice (3.4 to 3.5 s a clock, the power-down
+clocks included), the sequencer's transistor deck at tt 69 s more, and the agreement figure about 110 s more at
+each corner (the block runs and the 24-clock effective-offset run of the first integrator, 83 to 88 s). At
+ff_cold the first attempt stopped as PD fell and the second, with TMAX 5 ns and reltol=1e-4, took 1,437 s. The
 bench minutes are 60 for the modulator and for dsm_dc, which leaves room for a second attempt and for the slower
-cores of a smaller machine. The whole CI run took 29.0 minutes of wall time, the last 15 of them shared with
-other runs, and 128 minutes of CPU (user and system of ``.ci/run``), so a machine of two cores needs about 65 to
-70 minutes. The run of commit ee4b1e3 before it, on an otherwise idle machine, took 25.4 minutes and 133 minutes
-of CPU.
+cores of a smaller machine. The model bench takes about 25 s of CPU a corner, the sequencer's testbench 3 s and
+its flow about 1 minute. The whole CI run took 29.5 minutes of wall time and 136 minutes of CPU (user 8,067 s
+and system 70 s of ``.ci/run``), so a machine of two cores needs about 70 minutes. The run of commit 277c654
+before it took 29.0 minutes and 128 minutes of CPU.
 
 A whole-macro run that ngspice stops with "timestep too small" is made once more with TMAX 5 ns and reltol=1e-4
 (doc/failures.rst), and the bench prints ``attempts``. Each bench saves only the nodes it measures (seven vectors

@@ -28,7 +28,7 @@ procedure (doc/ota1_sizing.rst). The first integrator's amplifier (ota1) and its
 
 ## Results
 
-Every figure below comes from the final CI run of commit 277c654: `bash .ci/run` in a fresh clone with an empty
+Every figure below comes from the final CI run of commit cc84a43: `bash .ci/run` in a fresh clone with an empty
 HOME, whose `make check` runs `signoff run` on signoff/dsm.toml, signoff/ota1.toml and signoff/int1_sc.toml at the
 corners of each column. One figure at one corner is repeated by `signoff sim signoff/CONFIG.toml BENCH --corner
 CORNER`. OTA1 and int1_sc are simulated from their extracted layouts, every other block from its schematic with
@@ -55,30 +55,38 @@ estimated wire loads, and the whole-macro runs co-simulate the sequencer's gate 
 | Power-down current on VDDD, 1.32 V, 125 C | reported | | | | 1.88 | pd_current |
 | Non-overlap gap of the phases | 2 ns min | 4.61 | 7.14 | 4.37 | 3.24 | clkgen_timing |
 | Dead time of a phase | 20 ns max | 8.81 | 13.98 | 8.29 | 5.99 | clkgen_timing |
-| SNDR, model | 78 dB min | pending | pending | pending | pending | model |
-| Model against transistors, peak swing of v1 | 10 % max | pending | pending | pending | pending | modulator |
-| Sequencer bench, reset test and flow | 0 failures, slack 0 ns min | pending | | | | seq_bench, seq_flow |
+| SNDR at -6 dBFS, model with the corner's extracted block figures | 78 dB min, 84 dB stretch | 81.1 | 80.1 | 81.6 | 81.7 | model |
+| Model against transistors, peak swing of v1 over 256 clocks | 10 % max | 0.03 | 0.22 | 0.11 | 0.37 (1) | modulator |
+| Sequencer testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | seq_bench |
+| Sequencer setup / hold slack, slow corner of the flow, 5 % derate | 0 ns min | 95.38 / 0.29 | | | | seq_flow |
+| Sequencer setup / hold slack, fast corner of the flow, 5 % derate | 0 ns min | 95.35 / 0.12 | | | | seq_flow |
+| Sequencer routing violations | 0 | 0 | | | | seq_flow |
 | OTA1 leaf: phase margin on the extraction (own row) | 55 deg min | 66.6 | 69.1 | | 63.6 | ota1_alone_ac |
 | int1_sc leaf: charge per clock into x1, input-referred (own row) | +/- 0.5 mV | 0.054 | -0.046 | 0.011 | 0.110 | int1_charge |
 | Area of ota1 / int1_sc | reported | 4,210 / 17,813 um2 | | | | layout |
 
 The active power at tt is 1.131 mW from the co-simulated run and 0.001 mW from the sequencer's own standard
-cells (0.87 uA at 1.2 V), taken from a short transistor deck of the sequencer inside the same bench. The pending
-rows wait for the behavioural model and the sequencer's bench and flow, and are listed in signoff/pending with
-their reasons. Every locked row that is built is met at every corner it names. Both leaves pass the kit's DRC
+cells (0.87 uA at 1.2 V), taken from a short transistor deck of the sequencer inside the same bench. Every
+configuration ends SIGNOFF PASS, every locked row is met at every corner it names, and signoff/pending lists no
+row. The SNDR row is held by the real-number model (doc/model.rst), whose OTA1 noise is an estimate from
+`.noise`, and the model's first integrator replayed on each modulator run's own inputs and decisions agrees
+with the transistors' peak swing within 0.37 %. The datasheet (doc/datasheet.rst) collects the figures with
+their minimum, typical and maximum values, and gives the model's SNDR against input level from `make sweep`:
+82.9 dB peak at -2 dBFS and 87.9 dB of dynamic range at tt, 81.9 dB and 86.8 dB at ss_hot. Both leaves pass the kit's DRC
 deck and LVS, and the project's own rule measurement (`make rules`) finds no wide-metal spacing violation on
 either and puts every part of an N+ area within 11.0 um (ota1) and 8.1 um (int1_sc) of a substrate tie, against
 the 20 um of LU.b. The planted faults (OTA1's compensation capacitor past its nulling resistor, in layout and
-schematic, a crossed gate connection in OTA1's input pair, and a phase branch under int1_sc's top plate) are
-caught. The crossings of the ranges are recorded in doc/crossings.rst and the power-up runs in doc/power_up.rst.
+schematic, a crossed gate connection in OTA1's input pair, a phase branch under int1_sc's top plate, the sizes of
+Cs2 and Cr2 exchanged in int2_sc, which takes the model to 68.4 to 68.7 dB, and a reset count in the sequencer
+that ends one edge early) are caught. The crossings of the ranges are recorded in doc/crossings.rst and the power-up runs in doc/power_up.rst.
 
 (1) At ff_cold the first attempt of the modulator run stopped with "timestep too small" as PD fell, and the
 bench's second attempt with TMAX 5 ns and reltol=1e-4 made the figures (doc/failures.rst).
 
-The CI run took 29.0 minutes on this machine of eight cores, the last 15 of them shared with the crossings runs,
-and 128 minutes of CPU (user and system of the whole `.ci/run`), so a machine of two cores needs about 65 to 70
-minutes. The run before it, of commit ee4b1e3 on an otherwise idle machine, took 25.4 minutes and 133 minutes of
-CPU.
+The CI run took 29.5 minutes on this machine of eight cores and 136 minutes of CPU (user 8,067 s and system 70 s
+of the whole `.ci/run`), so a machine of two cores needs about 70 minutes. The four modulator runs take most of
+it (1,088 to 1,437 s of CPU each in ngspice, with about 100 s more for the block runs and the effective-offset run of the
+agreement figure).
 
 ## Macro ports
 
