@@ -4,7 +4,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import ngspice  # noqa: E402
 from measure.loop import loop_figures, response  # noqa: E402
 from measure.records import RecordError, print_figures, read_columns  # noqa: E402
 
@@ -22,7 +22,7 @@ CLOCK_START = 10e-9
 VCM = 1.5
 BAND = (2.56e6 / 74240, 10e3)
 BOLTZMANN = 1.380649e-23
-FAILURE = re.compile(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small|singular matrix")
+CORE = ROOT / "top" / "dsm_core.spice"
 
 # The slew run takes VIN to VCM -/+ 1.25 V against VREFP and VREFN, so the bottom plate of Cs1 steps by 2.0 V and
 # v1 by about 0.5 V. That is beyond the 0.375 V of a full-scale input, so the OTA slews over more of the step.
@@ -30,6 +30,8 @@ SLEW_SWING = 1.25
 TRANSIENT_CLOCKS = 2
 TRANSIENT_STEP = 2e-9
 MINIMUM_STEP = 0.3
+PHASE_LOADS = ["p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db", "selp", "selpb", "seln", "selnb", "clka", "vin",
+               "vcm", "vrefp", "vrefn"]
 
 NOISE_POINTS_PER_DECADE = 20
 FLICKER_EXPONENTS = np.arange(0.7, 1.4, 0.001)
@@ -236,14 +238,20 @@ def run_deck(folder, name, text):
     """Runs one deck in folder/name and returns that folder and the log. Any error or stop raises."""
     where = Path(folder) / name
     where.mkdir(parents=True, exist_ok=True)
-    (where / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=where, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (where / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if FAILURE.search(line)]
-    if done.returncode != 0 or bad:
-        raise BlockError(f"ngspice failed in {where}/{name}.sp: {(bad or ['exit code %d' % done.returncode])[0]}")
-    return where, log
+    return where, ngspice.run(where, name, text)
+
+
+def core_wire_loads(nodes):
+    """dsm_core's estimated wire loads on the given nodes, as capacitors to ground, read from top/dsm_core.spice."""
+    loads = {}
+    for line in CORE.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("cw_"):
+            loads[words[1]] = f"{words[0]} {words[1]} 0 {words[3]}"
+    missing = [node for node in nodes if node not in loads]
+    if missing:
+        raise NetlistError(f"{CORE} has no wire load on {', '.join(missing)}")
+    return "".join(f"{loads[node]}\n" for node in nodes)
 
 
 def deck(title, includes, body, control):
@@ -467,24 +475,7 @@ xint2 vdda 0 v1 vcm vrefp vrefn x2 v2 p1 p1b p1d p1db p2 p2b p2d p2db selp selpb
 
 * comparator clock input and estimated routes of the analog core
 ccomp p1 0 5f
-cw_p1 p1 0 30f
-cw_p1b p1b 0 30f
-cw_p1d p1d 0 30f
-cw_p1db p1db 0 30f
-cw_p2 p2 0 30f
-cw_p2b p2b 0 30f
-cw_p2d p2d 0 20f
-cw_p2db p2db 0 20f
-cw_selp selp 0 25f
-cw_selpb selpb 0 25f
-cw_seln seln 0 25f
-cw_selnb selnb 0 25f
-cw_clka clka 0 10f
-cw_vin vin 0 20f
-cw_vcm vcm 0 40f
-cw_vrefp vrefp 0 30f
-cw_vrefn vrefn 0 30f
-
+{core_wire_loads(PHASE_LOADS)}
 * clock-low state as the starting guess
 .nodeset v(clka)=0 v(xls.na)={{vdd}} v(xls.nb)=0 v(xclk.ckb)={{vdd}} v(xclk.n1)=0 v(xclk.n2)={{vdd}}
 .nodeset v(p1)=0 v(p1d)=0 v(p2)={{vdd}} v(p2d)={{vdd}}
@@ -587,10 +578,7 @@ vrstb rstb 0 pwl(0 0 4n 0 5n {{vdd}})
 xint1 vdda 0 vin vcm vrefp vrefn x1 v1 p1 p1b p1d p1db p2 p2b selp selpb seln selnb rst rstb int1_sc
 
 * routes between the drawn leaves and to the bias
-cw_x1 x1 0 5f
-cw_v1 v1 0 15f
-cw_ib1 ib1 0 10f
-"""
+{core_wire_loads(["x1", "v1", "ib1"])}"""
     control = f"""save vdda v1 p2
 tran 0.1n {stop_time():.12g} 0 {TRANSIENT_STEP:.12g}
 wrdata slew.txt v(vdda) v(v1) v(p2)"""
@@ -605,20 +593,32 @@ wrdata slew.txt v(vdda) v(v1) v(p2)"""
             "ota1_slew_rise_v_us": min(slopes[True]) * 1e-6, "ota1_slew_fall_v_us": min(slopes[False]) * 1e-6}
 
 
-def block_parameters(header, netlist, folder):
-    """Every block figure of the model at the header's corner, as a dict of floats."""
+def resolved(header, netlist, folder):
     header, netlist, folder = Path(header).resolve(), Path(netlist).resolve(), Path(folder).resolve()
     for path in (header, netlist):
         if not path.is_file():
             raise BlockError(f"{path}: no such file")
+    return header, netlist, folder
+
+
+def first_integrator_parameters(header, netlist, folder):
+    """The figures that the first integrator's replay takes: OTA1 gain, UGF and slew, capacitors, phase times."""
+    header, netlist, folder = resolved(header, netlist, folder)
     figures = {}
     figures.update(open_loop(header, netlist, folder, "ota1", "3p"))
-    figures.update(open_loop(header, netlist, folder, "ota2", "1p"))
     figures.update(ota1_slew(header, netlist, folder))
-    figures.update(ota1_noise(header, netlist, folder))
-    figures["rppd_noise_ratio"] = rppd_noise(header, netlist, folder)
     figures.update(capacitors(header, netlist, folder))
     figures.update(phase_times(header, netlist, folder))
+    return {name: float(value) for name, value in figures.items()}
+
+
+def block_parameters(header, netlist, folder):
+    """Every block figure of the model at the header's corner, as a dict of floats."""
+    header, netlist, folder = resolved(header, netlist, folder)
+    figures = first_integrator_parameters(header, netlist, folder)
+    figures.update(open_loop(header, netlist, folder, "ota2", "1p"))
+    figures.update(ota1_noise(header, netlist, folder))
+    figures["rppd_noise_ratio"] = rppd_noise(header, netlist, folder)
     feedback = figures["ci1_pf"] / (figures["ci1_pf"] + figures["cs1_pf"] + figures["cx1_pf"])
     figures["ota1_folded_nv"] = folded_white(folder, feedback, figures["ota1_ugf_mhz"] * 1e6) * 1e9
     return {name: float(value) for name, value in figures.items()}
@@ -630,7 +630,7 @@ def main():
     before = os.times()
     try:
         figures = block_parameters(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], folder)
-    except (BlockError, NetlistError, RecordError) as error:
+    except (BlockError, NetlistError, RecordError, ngspice.SimulationError) as error:
         raise SystemExit(f"block_params: {error}")
     if "SIGNOFF_TEMP" in environment and abs(figures["ota1_noise_temp_c"] - float(environment["SIGNOFF_TEMP"])) > 0.01:
         raise SystemExit(f"block_params: the noise ran at {figures['ota1_noise_temp_c']} C, the corner is at "

@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -14,7 +13,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.block_params import core_wire_loads, first_integrator_parameters  # noqa: E402
 from benches.cosim import bridge_cards, compile_sequencer  # noqa: E402
+from benches.model import replay_first_integrator, swing_error_pct  # noqa: E402
+from benches.ngspice import SimulationError, StepStop  # noqa: E402
+from benches.ngspice import run as run_ngspice  # noqa: E402
 from measure.bitstream import dc_input, tone_dbfs  # noqa: E402
 from measure.records import RecordError, print_figures, read_columns  # noqa: E402
 from measure.settling import settle_time  # noqa: E402
@@ -30,6 +33,8 @@ POWER_CLOCKS = 16
 CHECK_CLOCKS = 16
 OFFSET_SETTLE = 3e-6
 OFFSET_CLOCKS = 24
+OFFSET_LOADS = ["p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db", "selp", "selpb", "seln", "selnb", "x1", "v1",
+                "x2", "v2", "vin", "vcm", "vrefp", "vrefn", "ib1", "ib2", "rst", "rstb", "clka"]
 # ngspice stops now and then with "timestep too small" at a clock edge or as PD falls, depending on the sequence
 # of steps. A stopped run is made once more with a smaller TMAX and a tighter reltol, which takes another sequence
 # of steps through the same circuit.
@@ -41,7 +46,6 @@ OPTIONS = "reltol=2e-4"
 XSPICE_TRTOL = 7
 RAMP = 100e-9
 SAVED = ["v(dout)", "v(ready)", "v(vin)", "v(vcm)", "v(xdut.xcore.ib1)", "v(xdut.xcore.v1)", "i(vdda)", "i(vddd)"]
-FAILURE = re.compile(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small|singular matrix")
 
 
 @dataclass
@@ -86,15 +90,8 @@ def sequencer_lines(setting, folder):
     return cards + f'.include "{ROOT}/top/dsm_seq_cosim.spice"\n'
 
 
-def deck(setting, folder, stop, vin, tmax, reltol):
-    control = f"set xtrtol={XSPICE_TRTOL}\n" if setting.sequencer == "cosim" else ""
-    return f"""* vineyard-sigma whole macro
-.include "{setting.header}"
-.include "{setting.netlist}"
-{sequencer_lines(setting, folder)}.include "{ROOT}/top/dsm_core.spice"
-.include "{ROOT}/top/dsm_top.spice"
-
-* supplies ramp from a defined power-down state, so the run needs no operating point
+def supplies_and_inputs(vin):
+    return f"""* supplies ramp from a defined power-down state, so the run needs no operating point
 vdda vdda 0 pwl(0 0 {RAMP:.12g} {{vdd}})
 vddd vddd 0 pwl(0 0 {RAMP:.12g} {{vddd}})
 
@@ -107,7 +104,18 @@ vrns vrns 0 {VCM - 0.75}
 rrn vrns vrefn 100
 vins vins 0 {vin}
 rin vins vin 1k
+"""
 
+
+def deck(setting, sequencer, stop, vin, tmax, reltol):
+    control = f"set xtrtol={XSPICE_TRTOL}\n" if setting.sequencer == "cosim" else ""
+    return f"""* vineyard-sigma whole macro
+.include "{setting.header}"
+.include "{setting.netlist}"
+{sequencer}.include "{ROOT}/top/dsm_core.spice"
+.include "{ROOT}/top/dsm_top.spice"
+
+{supplies_and_inputs(vin)}
 * clock and power-down
 {logic_sources()}
 xdut vdda vddd 0 vin vcm vrefp vrefn clk pd dout ready dsm_top
@@ -125,23 +133,10 @@ wrdata macro.txt {" ".join(SAVED)}
 """
 
 
-def run_ngspice(folder, name, text):
-    """Runs one deck and returns its log. Any error or stop raises, a step-size stop as StepStop."""
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if FAILURE.search(line)]
-    if done.returncode == 0 and not bad:
-        return log
-    message = f"ngspice failed in {folder}/{name}.sp: {(bad or ['exit code %d' % done.returncode])[0]}"
-    if any("timestep too small" in line.lower() for line in bad):
-        raise StepStop(message)
-    raise SystemExit(message)
-
-
-class StepStop(SystemExit):
-    """ngspice ended a transient with "timestep too small"."""
+def cpu_since(before):
+    """CPU seconds of the child processes since the os.times() reading before."""
+    after = os.times()
+    return after.children_user + after.children_system - before.children_user - before.children_system
 
 
 def simulate(setting, stop, vin, attempts=ATTEMPTS, folder=None):
@@ -149,20 +144,20 @@ def simulate(setting, stop, vin, attempts=ATTEMPTS, folder=None):
     folder = folder or setting.folder
     folder.mkdir(exist_ok=True)
     before = os.times()
+    sequencer = sequencer_lines(setting, folder)
     for attempt, (tmax, reltol) in enumerate(attempts, 1):
         (folder / "macro.txt").unlink(missing_ok=True)
         try:
-            run_ngspice(folder, f"macro_{attempt}", deck(setting, folder, stop, vin, tmax, reltol))
+            run_ngspice(folder, f"macro_{attempt}", deck(setting, sequencer, stop, vin, tmax, reltol))
             break
         except StepStop:
             if attempt == len(attempts):
                 raise
             print(f"attempt {attempt} with TMAX {tmax:g} and reltol {reltol:g} stopped at the step-size limit, "
                   f"see macro_{attempt}.log")
-    after = os.times()
+    cpu = cpu_since(before)
     table = read_columns(folder / "macro.txt", 2 * len(SAVED), minimum_rows=100)
     waves = {name: table[:, 2 * index + 1] for index, name in enumerate(SAVED)}
-    cpu = after.children_user + after.children_system - before.children_user - before.children_system
     return table[:, 0], waves, cpu, attempt
 
 
@@ -251,11 +246,11 @@ echo "current_ua = $&current_ua"
 """
     before = os.times()
     log = run_ngspice(folder, "sequencer", text)
-    after = os.times()
+    cpu = cpu_since(before)
     found = re.search(r"current_ua = ([-+\d.eE]+)", log)
     if not found:
         raise RecordError(f"no current in {folder}/sequencer.log")
-    return float(found[1]), after.children_user - before.children_user + after.children_system - before.children_system
+    return float(found[1]), cpu
 
 
 def effective_offset(setting, a1):
@@ -277,17 +272,7 @@ def effective_offset(setting, a1):
 .include "{setting.header}"
 .include "{setting.netlist}"
 
-vdda vdda 0 pwl(0 0 {RAMP:.12g} {{vdd}})
-vddd vddd 0 pwl(0 0 {RAMP:.12g} {{vddd}})
-vcms vcms 0 {VCM}
-rcm vcms vcm 100
-vrps vrps 0 {VCM + 0.75}
-rrp vrps vrefp 100
-vrns vrns 0 {VCM - 0.75}
-rrn vrns vrefn 100
-vins vins 0 {VCM}
-rin vins vin 1k
-
+{supplies_and_inputs(VCM)}
 * logic clock, power-down released, reset until the bias has settled
 vclks clks 0 pulse(0 {{vddd}} {half:.12g} 1n 1n {half - 1e-9:.12g} {PERIOD:.12g})
 rclk clks clk_lv 100
@@ -313,32 +298,7 @@ xclk vdda 0 clka d db p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb clkg
 * the comparator's inputs and clock, and the wire loads of dsm_core
 ccomp_p1 p1 0 5f
 ccomp_v2 v2 0 5f
-cw_p1 p1 0 30f
-cw_p1b p1b 0 30f
-cw_p1d p1d 0 30f
-cw_p1db p1db 0 30f
-cw_p2 p2 0 30f
-cw_p2b p2b 0 30f
-cw_p2d p2d 0 20f
-cw_p2db p2db 0 20f
-cw_selp selp 0 25f
-cw_selpb selpb 0 25f
-cw_seln seln 0 25f
-cw_selnb selnb 0 25f
-cw_x1 x1 0 5f
-cw_v1 v1 0 15f
-cw_x2 x2 0 5f
-cw_v2 v2 0 10f
-cw_vin vin 0 20f
-cw_vcm vcm 0 40f
-cw_vrefp vrefp 0 30f
-cw_vrefn vrefn 0 30f
-cw_ib1 ib1 0 10f
-cw_ib2 ib2 0 15f
-cw_rst rst 0 30f
-cw_rstb rstb 0 30f
-cw_clka clka 0 10f
-
+{core_wire_loads(OFFSET_LOADS)}
 .option {OPTIONS}
 .save v(v1) v(vcm)
 .tran 1n {stop:.12g} 0 10n uic
@@ -350,11 +310,10 @@ wrdata offset.txt v(v1) v(vcm)
 """
     before = os.times()
     run_ngspice(folder, "offset", text)
-    after = os.times()
+    cpu = cpu_since(before)
     table = read_columns(folder / "offset.txt", 4, minimum_rows=100)
     v1 = at(table[:, 0], table[:, 1] - table[:, 3], ends)
     drift = (v1[-1] - v1[0]) / OFFSET_CLOCKS
-    cpu = after.children_user + after.children_system - before.children_user - before.children_system
     return drift / a1, cpu
 
 
@@ -365,10 +324,7 @@ def fitted_offset(v1, inputs, decisions, a1):
 
 def agreement(setting, times, waves, falls, bits, start):
     """swing_error_pct: the model's first integrator replayed on this run's inputs and decisions, from v1 at READY."""
-    from benches.block_params import block_parameters
-    from benches.model import replay_first_integrator, swing_error_pct
-
-    parameters = block_parameters(setting.header, setting.netlist, setting.folder / "blocks")
+    parameters = first_integrator_parameters(setting.header, setting.netlist, setting.folder / "blocks")
     a1 = parameters["cs1_pf"] / parameters["ci1_pf"]
     offset, offset_cpu = effective_offset(setting, a1)
 
@@ -476,14 +432,17 @@ def main(argv=None):
     setting = Setting(Path(environment["SIGNOFF_DIR"]), environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
                       float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_VDDD"]), arguments.sequencer)
     started = time.time()
-    if arguments.run == "modulator":
-        modulator(setting)
-    elif arguments.run == "dc":
-        dc_error(setting, float(environment["SIGNOFF_VIN_FS"]))
-    elif arguments.run == "crosscheck":
-        cross_check(setting)
-    else:
-        timing(setting, arguments.clocks)
+    try:
+        if arguments.run == "modulator":
+            modulator(setting)
+        elif arguments.run == "dc":
+            dc_error(setting, float(environment["SIGNOFF_VIN_FS"]))
+        elif arguments.run == "crosscheck":
+            cross_check(setting)
+        else:
+            timing(setting, arguments.clocks)
+    except SimulationError as error:
+        raise SystemExit(str(error))
     print(f"wall_s = {time.time() - started:.1f}")
 
 

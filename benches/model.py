@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure.bitstream import read_bits  # noqa: E402
 from measure.records import RecordError, print_figures  # noqa: E402
 from measure.sndr import sndr_db  # noqa: E402
 
@@ -81,10 +82,7 @@ def model_sndr(image, arguments, folder):
     bits_path = folder / "bits.txt"
     bits_path.unlink(missing_ok=True)
     log = run_vvp(image, dict(arguments, bits=bits_path.name), folder)
-    text = bits_path.read_text().split() if bits_path.is_file() else []
-    if len(text) != CLOCKS or any(word not in ("0", "1") for word in text):
-        raise RecordError(f"{bits_path}: {len(text)} bits, {CLOCKS} of 0 or 1 expected")
-    bits = 2.0 * np.array([int(word) for word in text]) - 1
+    bits = read_bits(bits_path, CLOCKS)
     terms = {}
     for line in log.splitlines():
         name, _, value = line.partition(" = ")

@@ -1,5 +1,7 @@
 """Bitstream figures of the modulator: the sinc2 filter, the tone at one period, and the DC density of ones."""
 
+from pathlib import Path
+
 import numpy as np
 
 from .records import RecordError
@@ -17,6 +19,22 @@ def signed(bits):
     if not np.all((bits == 0) | (bits == 1)):
         raise RecordError("the bitstream holds values other than 0 and 1")
     return 2 * bits - 1
+
+
+def read_bits(path, length):
+    """A bit file of one 0 or 1 a line, as +1 and -1. A missing file, another line or another length raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such bitstream")
+    bits = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        word = line.strip()
+        if word not in ("0", "1"):
+            raise RecordError(f"{path}:{number}: {line[:40]!r} is not a bit 0 or 1")
+        bits.append(int(word))
+    if len(bits) != length:
+        raise RecordError(f"{path}: {len(bits)} bits, {length} expected")
+    return 2.0 * np.array(bits) - 1
 
 
 def sinc2(values, taps=TAPS):

@@ -80,23 +80,10 @@ module dsm_model;
         read_plusargs();
 
         // first integrator: Cs1 samples the input on phase 1 and takes the reference on phase 2
-        first.signal_ratio = cs1 / ci1;
-        first.reference_ratio = cs1 / ci1;
-        first.switched_ratio = cs1 / ci1;
-        first.parasitic_ratio = cx1 / ci1;
-        first.gain = $pow(10.0, gain1_db / 20.0);
-        first.ugf_hz = ugf1_hz;
-        first.slew_v_per_s = slew1_v_per_us * 1.0e6;
-        first.settle_s = settle_ns * 1.0e-9;
+        first.configure(cs1, cs1, cs1, cx1, ci1, gain1_db, ugf1_hz, slew1_v_per_us, settle_ns);
 
         // second integrator: Cs2 from v1, Cr2 to the reference
-        second.signal_ratio = cs2 / ci2;
-        second.reference_ratio = cr2 / ci2;
-        second.switched_ratio = (cs2 + cr2) / ci2;
-        second.gain = $pow(10.0, gain2_db / 20.0);
-        second.ugf_hz = ugf2_hz;
-        second.slew_v_per_s = slew2_v_per_us * 1.0e6;
-        second.settle_s = settle_ns * 1.0e-9;
+        second.configure(cs2, cr2, cs2 + cr2, 0.0, ci2, gain2_db, ugf2_hz, slew2_v_per_us, settle_ns);
 
         decision.offset = comp_offset_v;
 

@@ -31,14 +31,7 @@ module replay;
         void'($value$plusargs("record=%s", record_path));
         void'($value$plusargs("out=%s", out_path));
 
-        first.signal_ratio = cs1 / ci1;
-        first.reference_ratio = cs1 / ci1;
-        first.switched_ratio = cs1 / ci1;
-        first.parasitic_ratio = cx1 / ci1;
-        first.gain = $pow(10.0, gain1_db / 20.0);
-        first.ugf_hz = ugf1_hz;
-        first.slew_v_per_s = slew1_v_per_us * 1.0e6;
-        first.settle_s = settle_ns * 1.0e-9;
+        first.configure(cs1, cs1, cs1, cx1, ci1, gain1_db, ugf1_hz, slew1_v_per_us, settle_ns);
         first.v = v1_start;
 
         record = $fopen(record_path, "r");

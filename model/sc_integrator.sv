@@ -20,6 +20,20 @@ module sc_integrator;
 
     real v = 0.0;
 
+    // capacitances in farads; switched is every sampling capacitor on the summing node while integrating
+    task automatic configure(input real sampling, input real reference, input real switched, input real parasitic,
+                             input real integrating, input real gain_db, input real unity_hz,
+                             input real slew_v_per_us, input real settle_ns);
+        signal_ratio = sampling / integrating;
+        reference_ratio = reference / integrating;
+        switched_ratio = switched / integrating;
+        parasitic_ratio = parasitic / integrating;
+        gain = $pow(10.0, gain_db / 20.0);
+        ugf_hz = unity_hz;
+        slew_v_per_s = slew_v_per_us * 1.0e6;
+        settle_s = settle_ns * 1.0e-9;
+    endtask
+
     function automatic real feedback_factor();
         return 1.0 / (1.0 + switched_ratio + parasitic_ratio);
     endfunction

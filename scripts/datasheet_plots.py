@@ -16,6 +16,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure import bitstream  # noqa: E402
 from measure.loop import response  # noqa: E402
 from measure.records import RecordError, read_columns  # noqa: E402
 from measure.sndr import bin_powers  # noqa: E402
@@ -117,18 +118,7 @@ def draw_open_loop(curves, png):
 # model spectrum
 
 def read_bits(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no such bitstream")
-    bits = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        word = line.strip()
-        if word not in ("0", "1"):
-            raise RecordError(f"{path}:{number}: {line[:40]!r} is not a bit 0 or 1")
-        bits.append(int(word))
-    if len(bits) != CLOCKS:
-        raise RecordError(f"{path}: {len(bits)} bits, {CLOCKS} expected")
-    return 2.0 * np.array(bits) - 1
+    return bitstream.read_bits(path, CLOCKS)
 
 
 def full_scale_bin(length):

@@ -120,6 +120,13 @@ module seq_tb;
         expect_bit("dout in power-down", 1'b0, dout);
     endtask
 
+    task automatic expect_clock_stopped(input int edges);
+        clka_rises = 0;
+        repeat (edges) @(posedge clk);
+        #(SETTLE);
+        if (clka_rises != 0) fail($sformatf("clka_lv rose %0d times with pd high, expected none", clka_rises));
+    endtask
+
     task automatic release_after_edge(input realtime delay);
         @(posedge clk);
         #(delay) pd = 1'b0;
@@ -232,10 +239,7 @@ module seq_tb;
         expect_bit("ready after pd rose", 1'b0, ready);
         expect_bit("rsta_lv after pd rose", 1'b1, rsta_lv);
         expect_bit("clka_lv after pd rose", 1'b0, clka_lv);
-        clka_rises = 0;
-        repeat (8) @(posedge clk);
-        #(SETTLE);
-        if (clka_rises != 0) fail($sformatf("clka_lv rose %0d times with pd high, expected none", clka_rises));
+        expect_clock_stopped(8);
         if (ready_rises != 0) fail($sformatf("ready rose %0d times before the count ended", ready_rises));
         release_after_edge(100.0);
         watch_edges(ready_edge, rsta_edge);
@@ -258,10 +262,7 @@ module seq_tb;
         #(SETTLE) expect_bit("clka_lv after pd rose with clk high", 1'b0, clka_lv);
         #(10 * PERIOD) expect_bit("clka_lv with clk held high", 1'b0, clka_lv);
         @(posedge clk_free) hold_high = 1'b0;
-        clka_rises = 0;
-        repeat (4) @(posedge clk);
-        #(SETTLE);
-        if (clka_rises != 0) fail($sformatf("clka_lv rose %0d times with pd high, expected none", clka_rises));
+        expect_clock_stopped(4);
         end_case;
     endtask
 
@@ -270,9 +271,7 @@ module seq_tb;
         logic expected;
         begin_case("clock_gate");
         power_down;
-        clka_rises = 0;
-        repeat (4) @(posedge clk);
-        if (clka_rises != 0) fail($sformatf("clka_lv rose %0d times with pd high, expected none", clka_rises));
+        expect_clock_stopped(4);
         release_after_edge(100.0);
         for (int count = 1; count <= LIMIT; count++) begin
             expected = count >= 3;
@@ -282,10 +281,7 @@ module seq_tb;
             #(SETTLE) expect_bit($sformatf("clka_lv after falling edge %0d", count), 1'b0, clka_lv);
         end
         pd = 1'b1;
-        clka_rises = 0;
-        repeat (4) @(posedge clk);
-        #(SETTLE);
-        if (clka_rises != 0) fail($sformatf("clka_lv rose %0d times with pd high, expected none", clka_rises));
+        expect_clock_stopped(4);
         end_case;
     endtask
 
