@@ -252,7 +252,7 @@ an edge. DOUT carries the decision of each clock from the following falling edge
 .. image:: wake_up.png
 
 Wake-up of the macro at tt: PD, the bias node ib1, v1 - VCM at the output of OTA1 and READY, from the record
-of ``signoff sim signoff/dsm.toml modulator --corner tt,ss_hot,ss_cold,ff_cold`` on the tree of commit cc84a43
+of ``signoff sim signoff/dsm.toml modulator --corner tt,ss_hot,ss_cold,ff_cold`` on the working tree that became commit cc84a43
 (PD falls at 0.978 us, READY rises 12.5 us later, and the -6 dBFS 10 kHz sine starts at READY). Drawn by
 scripts/datasheet_plots.py.
 
@@ -292,13 +292,13 @@ SNDR row still holds with 2.1 dB to spare at ss_hot (doc/failures.rst).
 .. image:: model_spectrum.png
 
 Output spectrum of the model at ss_hot, the corner of the lowest SNDR, from the bitstream of
-``signoff sim signoff/dsm.toml model --corner ss_hot,ss_cold,ff_cold`` on the tree of commit cc84a43 (the same
+``signoff sim signoff/dsm.toml model --corner ss_hot,ss_cold,ff_cold`` on the working tree that became commit cc84a43 (the same
 80.1 dB as the final CI run): 74,240 bits, window-weighted mean removed, Hann window, 0 dBFS being the peak bin of
 a full-scale sine. Drawn by scripts/datasheet_plots.py.
 
 .. image:: sndr_level.png
 
-SNDR of the model against input level at tt and ss_hot, from ``make sweep`` on the tree of commit cc84a43 (-80
+SNDR of the model against input level at tt and ss_hot, from ``make sweep`` on the working tree that became commit cc84a43 (-80
 to 0 dBFS in steps of 2 dB, block figures of both corners on the extracted leaves). The peak is 82.9 dB (tt) and
 81.9 dB (ss_hot) at -2 dBFS, the loop overloads at 0 dBFS (38.5 dB), and the dynamic range, from the straight line
 through the levels up to -30 dBFS, is 87.9 dB (tt) and 86.8 dB (ss_hot). Drawn by scripts/datasheet_plots.py.

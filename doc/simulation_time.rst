@@ -88,16 +88,16 @@ tt         443                 2.89                TSTEP 1 ns, TMAX 10 ns, gear,
 ss_cold    447                 3.02                the same
 ========== =================== =================== ============================================
 
-In the final CI run (``bash .ci/run`` on commit cc84a43, eight cores, every whole-macro run in parallel) a
-modulator run of 321.5 clocks took 1,088 to 1,123 s of CPU in ngspice (3.4 to 3.5 s a clock, the power-down
-clocks included), the sequencer's transistor deck at tt 69 s more, and the agreement figure about 110 s more at
-each corner (the block runs and the 24-clock effective-offset run of the first integrator, 83 to 88 s). At
-ff_cold the first attempt stopped as PD fell and the second, with TMAX 5 ns and reltol=1e-4, took 1,437 s. The
+In the final CI run (``bash .ci/run`` on commit 5cfbb42, eight cores, every whole-macro run in parallel) a
+modulator run of 321.5 clocks took 1,136 to 1,196 s of CPU in ngspice (3.5 to 3.7 s a clock, the power-down
+clocks included), the sequencer's transistor deck at tt 76 s more, and the agreement figure about 100 s more at
+each corner (the block runs and the 24-clock effective-offset run of the first integrator, 88 to 91 s). At
+ff_cold the first attempt stopped as PD fell and the second, with TMAX 5 ns and reltol=1e-4, took 1,556 s. The
 bench minutes are 60 for the modulator and for dsm_dc, which leaves room for a second attempt and for the slower
 cores of a smaller machine. The model bench takes about 25 s of CPU a corner, the sequencer's testbench 3 s and
-its flow about 1 minute. The whole CI run took 29.5 minutes of wall time and 136 minutes of CPU (user 8,067 s
-and system 70 s of ``.ci/run``), so a machine of two cores needs about 70 minutes. The run of commit 277c654
-before it took 29.0 minutes and 128 minutes of CPU.
+its flow about 1 minute. The whole CI run took 31.3 minutes of wall time and 141 minutes of CPU (user 8,363 s
+and system 72 s of ``.ci/run``), so a machine of two cores needs about 72 minutes. The run of commit cc84a43
+before it took 29.5 minutes and 136 minutes of CPU, and that of commit 277c654 29.0 minutes and 128 minutes.
 
 A whole-macro run that ngspice stops with "timestep too small" is made once more with TMAX 5 ns and reltol=1e-4
 (doc/failures.rst), and the bench prints ``attempts``. Each bench saves only the nodes it measures (seven vectors

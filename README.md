@@ -28,7 +28,7 @@ procedure (doc/ota1_sizing.rst). The first integrator's amplifier (ota1) and its
 
 ## Results
 
-Every figure below comes from the final CI run of commit cc84a43: `bash .ci/run` in a fresh clone with an empty
+Every figure below comes from the final CI run of commit 5cfbb42: `bash .ci/run` in a fresh clone with an empty
 HOME, whose `make check` runs `signoff run` on signoff/dsm.toml, signoff/ota1.toml and signoff/int1_sc.toml at the
 corners of each column. One figure at one corner is repeated by `signoff sim signoff/CONFIG.toml BENCH --corner
 CORNER`. OTA1 and int1_sc are simulated from their extracted layouts, every other block from its schematic with
@@ -83,10 +83,11 @@ that ends one edge early) are caught. The crossings of the ranges are recorded i
 (1) At ff_cold the first attempt of the modulator run stopped with "timestep too small" as PD fell, and the
 bench's second attempt with TMAX 5 ns and reltol=1e-4 made the figures (doc/failures.rst).
 
-The CI run took 29.5 minutes on this machine of eight cores and 136 minutes of CPU (user 8,067 s and system 70 s
-of the whole `.ci/run`), so a machine of two cores needs about 70 minutes. The four modulator runs take most of
-it (1,088 to 1,437 s of CPU each in ngspice, with about 100 s more for the block runs and the effective-offset run of the
-agreement figure).
+The CI run took 31.3 minutes on this machine of eight cores and 141 minutes of CPU (user 8,363 s and system 72 s
+of the whole `.ci/run`), so a machine of two cores needs about 72 minutes. The four modulator runs take most of
+it (1,136 to 1,556 s of CPU each in ngspice, with about 100 s more for the block runs and the effective-offset run
+of the agreement figure). The CI run of commit cc84a43 before it gave the same figures in 29.5 minutes and 136
+minutes of CPU.
 
 ## Macro ports
 
