@@ -10,12 +10,16 @@ BLOCK_BENCHES := ota1_ac ota2_ac ota1_offset comp_offset startup clkgen_timing l
 comma := ,
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all build test rules check signoff pending timing crosscheck crossings seq flow sweep clean
+.PHONY: all build test rules mutants check signoff pending timing crosscheck crossings seq flow sweep clean
 
 all: build
 	signoff sim signoff/dsm.toml modulator --corner $(CORNER)
 
-LAYOUTS := ota1 int1_sc
+LAYOUTS := ota1 ota2 int1_sc int2_sc comp bias clkgen ls_up ls_up_clk ls_dn
+LEAF_CONFIGS := $(filter-out signoff/dsm.toml,$(CONFIGS))
+# cores of the modulator's configuration and of the leaves' configurations, which run beside it
+DSM_JOBS ?= 6
+LEAF_JOBS ?= 2
 
 build: build/dsm_seq.spice $(LAYOUTS:%=build/gds/%.gds)
 
@@ -27,7 +31,11 @@ build/dsm_seq.spice: build/dsm_seq.json scripts/netlist.py signoff/dsm.toml
 	$(PYTHON) scripts/netlist.py build/dsm_seq.json $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
 		--bench-cells signoff/dsm.toml modulator timing dsm_dc crosscheck
 
-build/gds/%.gds: layout/%.py
+build/gds/ota2.gds: layout/ota1.py layout/kit.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd cell=ota2 -rd output=$@
+
+build/gds/%.gds: layout/%.py layout/kit.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd output=$@
 
@@ -37,14 +45,29 @@ test:
 rules: $(LAYOUTS:%=build/gds/%.gds)
 	$(PYTHON) scripts/rules.py $^
 
+mutants:
+	$(PYTHON) tests/rule_mutants.py
+
+# The modulator's configuration holds the longest runs, so it starts first, and the targets in BESIDE and the
+# leaves' configurations run while it goes on.
+BESIDE ?=
 signoff: build
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@mkdir -p build/logs; \
+	signoff run signoff/dsm.toml -j $(DSM_JOBS) > build/logs/signoff_dsm.log 2>&1 & dsm=$$!; \
+	status=0; \
+	$(if $(BESIDE),$(MAKE) --no-print-directory $(BESIDE) || status=1;) \
+	for config in $(LEAF_CONFIGS); do signoff run $$config -j $(LEAF_JOBS) || status=1; done; \
+	wait $$dsm || status=1; \
+	cat build/logs/signoff_dsm.log; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: build test rules signoff pending
+check: build
+	@status=0; $(MAKE) --no-print-directory signoff BESIDE="test rules mutants" || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 timing: build
 	signoff sim signoff/dsm.toml timing --corner tt

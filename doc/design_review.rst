@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, and the findings below were worked
 into it. A second reading of the plan and the specification added cases C1 to C3, and a review of the first
-landing and of the plan for the corners and the drawn leaves added R12 to R21. Every row now has its test or run. The table gives each failing
+landing and of the plan for the corners and the drawn leaves added R12 to R21. A review of the plan beyond
+the specification (every leaf drawn, the macro drawn whole with its views, the decimation filter) added R22 to
+R26. Every row has its test or run, or says that the part it covers is not built yet. The table gives each failing
 case, its severity, the fix or the reason for none, and the test or run that covers it. A run that has not been
 made yet is marked as such. Figures name their runs in the README and the documents cited.
 
@@ -136,3 +138,28 @@ made yet is marked as such. Figures name their runs in the README and the docume
      - The agreement replay misses the peak swing by more than 10 % without the first integrator's effective offset.
      - The replay takes the effective offset of int1_sc with ota1 from a short run at the same corner.
      - tests/test_replay.py: the replay with a known 2 mV offset follows the loop, and without it drifts by a1 x 255 x 2 mV. The modulator bench prints effective_offset_mv beside fitted_offset_mv and swing_error_pct at all four corners (0.03 to 0.37 %, effective offsets 0.96 to 1.30 mV within 0.06 mV of the fitted ones, in ``signoff sim signoff/dsm.toml modulator --corner tt,ss_hot,ss_cold,ff_cold``; the README gives the final CI run).
+   * - R22
+     - serious
+     - Once the whole-macro runs take the drawn core, a modulator run of 330 clocks at 4.9 s of CPU a clock takes 27 minutes at ss_cold, so CI exceeds its 30-minute aim once the GDS, the flow and the extractions are built first, and the new DRC, LVS, extraction and leaf rows were not costed.
+     - The modulator's configuration starts first and the leaves' configurations, the unit tests and the rule checks run beside it on the remaining cores. ``make timing`` is run before and after the leaves' extractions go into the macro. The flat core waits for a 20-clock timing run of it at ss_cold, and above 4.5 s a clock the whole-macro runs keep the leaves' extractions.
+     - ``make timing`` before and after the extractions, and the wall and CPU minutes of the final CI run, in doc/simulation_time.rst. The flat core is not drawn yet, so its timing run has not been made.
+   * - R23
+     - serious
+     - The flow's 6_final.v drops the antenna and fill cells that 6_final.gds keeps, so LVS of a macro that holds the routed sequencer finds extra devices.
+     - The flow inserts no decap cells, and the LVS netlist is written from the final database with its physical-only cells kept, in the kit's port order.
+     - Not made yet: the macro is not drawn whole.
+   * - R24
+     - serious
+     - write_timing_model on the sequencer names the sequencer's pins (clk, d_lv, clka_lv ...), not the macro's, and two corners in one session both get the slow clock-to-output.
+     - A committed script renames the cell and its pins, removes the inner pins and adds the analog and supply pins without arcs, one corner a session from an SDC with no driving cell on the clock.
+     - Not made yet: the macro's Liberty view is not written.
+   * - R25
+     - serious
+     - A run of ones drives a fifth-order CIC at OSR 256 to 2^25 with +1/-1 coding, and the FIR overshoots a full-scale step by about 8 %, so a word scaled to 2^23 wraps unseen, also in a bit-exact copy of the arithmetic.
+     - Full scale at 2^22, saturation at the output, the CIC sized for +1/-1 coding.
+     - Not made yet: the decimation filter is not built.
+   * - R26
+     - serious
+     - A transistor run holds 286 bits after READY, less than the decimation filter's span in any mode, so no word comes from steady-state bits only.
+     - The bit-exact row runs on the model's bitstreams, and the modulator bench may run the filter on its own bits only as start-up coverage, labelled so.
+     - Not made yet: the decimation filter is not built.

@@ -1,30 +1,17 @@
-import pya
+import os
+import sys
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("int1_sc")
+sys.path.insert(0, os.path.dirname(__file__))
+from kit import Leaf  # noqa: E402
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "ThickGateOx": (44, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
-}
-PINS = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2), "TopMetal2": (134, 2)}
+leaf = Leaf("int1_sc")
+box, label, place = leaf.box, leaf.pin, leaf.place
+
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 # cut, its size, pad below, pad above
 CUTS = {"Metal1": ("Via1", 0.19, 0.4, 0.4), "Metal2": ("Via2", 0.19, 0.4, 0.4),
         "Metal3": ("Via3", 0.19, 0.4, 0.4), "Metal4": ("Via4", 0.19, 0.4, 0.4),
         "Metal5": ("TopVia1", 0.42, 0.62, 1.64), "TopMetal1": ("TopVia2", 0.9, 1.9, 2.0)}
-
-
-def layer(name):
-    return layout.layer(*LAYERS[name])
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def square(name, x, y, size):
@@ -40,17 +27,6 @@ def vias(x, y, lower, upper):
         square(metal, x, y, below)
         square(cut, x, y, size)
         square(STACK[index + 1], x, y, above)
-
-
-def label(metal, text, x1, y1, x2, y2):
-    shapes = top.shapes(layout.layer(*PINS[metal]))
-    shapes.insert(pya.DBox(x1, y1, x2, y2))
-    shapes.insert(pya.DText(text, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
-
-
-def place(pcell, x, y, **params):
-    cell = layout.create_cell(pcell, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
 
 
 # capacitor array
@@ -224,4 +200,4 @@ for net, y in TRACKS.items():
 label("TopMetal2", "x1", TRUNKS["x1"] - 1.0, 28.0, TRUNKS["x1"] + 1.0, 30.0)
 label("Metal3", "v1", TRUNKS["v1"] - 0.2, 19.0, TRUNKS["v1"] + 0.2, 20.0)
 
-layout.write(output)
+leaf.layout.write(output)

@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -6,7 +7,32 @@ import pytest
 
 from tests.cases.rule_cases import METALS, draw_cases
 
-SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "rules.py"
+# RULES_SCRIPT points the tests at a changed copy (tests/rule_mutants.py)
+SCRIPT = Path(os.environ.get("RULES_SCRIPT", Path(__file__).resolve().parents[1] / "scripts" / "rules.py"))
+
+# each case just inside or just outside one threshold, with the class it must break (None: it passes)
+THRESHOLDS = [
+    ("metal1_width_0u31", "metal1_wide"),
+    ("metal1_width_0u29", None),
+    ("metal1_space_0u21", "metal1_wide"),
+    ("metal1_space_0u23", None),
+    ("metal1_run_1u1", "metal1_wide"),
+    ("metal1_run_0u9", None),
+    ("metal1_wide_beside_narrow", "metal1_wide"),
+    ("metal3_very_wide_0u55", "metal3_very_wide"),
+    ("metal3_very_wide_0u65", None),
+    ("metal3_width_9u9", None),
+    ("metal3_very_wide_run_10u1", "metal3_very_wide"),
+    ("metal3_very_wide_run_9u9", None),
+    ("topmetal2_width_5u1", "topmetal2_wide"),
+    ("topmetal2_width_4u9", None),
+    ("topmetal2_space_5u1", None),
+    ("topmetal2_run_51", "topmetal2_wide"),
+    ("topmetal2_run_49", None),
+]
+for _layer in METALS:
+    THRESHOLDS += [(f"{_layer}_width_0u40", f"{_layer}_wide"), (f"{_layer}_width_0u38", None),
+                   (f"{_layer}_space_0u25", None)]
 
 
 def run(*paths):
@@ -75,6 +101,36 @@ def test_wide_topmetal2_at_4um_fails(cases):
     assert status == 1
     assert figures["topmetal2_close.topmetal2_wide_space_min_um"] == pytest.approx(4.0)
     assert figures["topmetal2_close.topmetal2_wide_violations"] == 1
+
+
+@pytest.mark.parametrize("name, broken", THRESHOLDS)
+def test_threshold(cases, name, broken):
+    status, figures = run(cases[name])
+    if broken is None:
+        assert status == 0
+        assert figures[f"{name}.wide_space_violations"] == 0
+    else:
+        assert status == 1
+        assert figures[f"{name}.{broken}_violations"] == 1
+        assert figures[f"{name}.wide_space_violations"] == 1
+
+
+def test_nplus_19u5_from_tie_on_a_diagonal_passes(cases):
+    status, figures = run(cases["lub_diagonal_19u5"])
+    assert status == 0
+    assert figures["lub_diagonal_19u5.lub_max_um"] == pytest.approx(19.5, abs=0.02)
+
+
+def test_nplus_20u5_from_tie_on_a_diagonal_fails(cases):
+    status, figures = run(cases["lub_diagonal_20u5"])
+    assert status == 1
+    assert figures["lub_diagonal_20u5.lub_max_um"] == pytest.approx(20.5, abs=0.02)
+
+
+def test_far_arm_of_an_nplus_area_beside_its_tie_fails(cases):
+    status, figures = run(cases["lub_bent"])
+    assert status == 1
+    assert figures["lub_bent.lub_max_um"] == pytest.approx(24.0, abs=0.02)
 
 
 def test_narrow_or_short_lines_do_not_count(cases):

@@ -32,9 +32,11 @@ class Case:
         self.box(ACTIV, -10, -10, -9, -9)
         self.tie(-6, -10, -5, -9)
 
-    def pair(self, layer, width, run, space, bottom=0.0):
+    def pair(self, layer, width, run, space, bottom=0.0, shift=0.0, other=None):
+        # the second line is shifted up by shift and may have another width
+        other = width if other is None else other
         self.box(layer, 0, bottom, width, bottom + run)
-        self.box(layer, width + space, bottom, 2 * width + space, bottom + run)
+        self.box(layer, width + space, bottom + shift, width + space + other, bottom + shift + run)
 
     def write(self, folder):
         path = Path(folder) / f"{self.cell.name}.gds"
@@ -48,6 +50,43 @@ def lub_case(name, reach):
     case.tie(-1, -10, 0, 10)
     case.box(ACTIV, reach - 5, -1, reach, 1)
     return case
+
+
+def diagonal_case(name, reach):
+    # square tie in the third quadrant, N+ square whose far corner lies reach away along the diagonal
+    case = Case(name)
+    case.tie(-1, -1, 0, 0)
+    corner = round(reach / 2 ** 0.5, 3)
+    case.box(ACTIV, corner - 2, corner - 2, corner, corner)
+    return case
+
+
+# just inside and just outside each threshold: name, layer, width, run, space, shift, other width
+THRESHOLD_CASES = [
+    ("metal1_width_0u31", METAL1, 0.31, 2, 0.21, 0, None),
+    ("metal1_width_0u29", METAL1, 0.29, 2, 0.21, 0, None),
+    ("metal1_space_0u21", METAL1, 0.5, 2, 0.21, 0, None),
+    ("metal1_space_0u23", METAL1, 0.5, 2, 0.23, 0, None),
+    ("metal1_run_1u1", METAL1, 0.5, 3, 0.2, 1.9, None),
+    ("metal1_run_0u9", METAL1, 0.5, 3, 0.2, 2.1, None),
+    ("metal1_wide_beside_narrow", METAL1, 0.5, 2, 0.2, 0, 0.2),
+    ("metal3_very_wide_0u55", METALS["metal3"], 10.2, 12, 0.55, 0, None),
+    ("metal3_very_wide_0u65", METALS["metal3"], 10.2, 12, 0.65, 0, None),
+    ("metal3_width_9u9", METALS["metal3"], 9.9, 12, 0.55, 0, None),
+    ("metal3_very_wide_run_10u1", METALS["metal3"], 12, 20, 0.55, 9.9, None),
+    ("metal3_very_wide_run_9u9", METALS["metal3"], 12, 20, 0.55, 10.1, None),
+    ("topmetal2_width_5u1", TOPMETAL2, 5.1, 60, 4.9, 0, None),
+    ("topmetal2_width_4u9", TOPMETAL2, 4.9, 60, 4.9, 0, None),
+    ("topmetal2_space_5u1", TOPMETAL2, 6, 60, 5.1, 0, None),
+    ("topmetal2_run_51", TOPMETAL2, 6, 80, 4.9, 29, None),
+    ("topmetal2_run_49", TOPMETAL2, 6, 80, 4.9, 31, None),
+]
+for _layer in METALS:
+    THRESHOLD_CASES += [
+        (f"{_layer}_width_0u40", METALS[_layer], 0.40, 2, 0.23, 0, None),
+        (f"{_layer}_width_0u38", METALS[_layer], 0.38, 2, 0.23, 0, None),
+        (f"{_layer}_space_0u25", METALS[_layer], 0.5, 2, 0.25, 0, None),
+    ]
 
 
 def draw_cases(folder):
@@ -75,6 +114,21 @@ def draw_cases(folder):
         case.device()
         case.pair(layer, width, run, space)
         cases.append(case)
+
+    for name, layer, width, run, space, shift, other in THRESHOLD_CASES:
+        case = Case(name)
+        case.device()
+        case.pair(layer, width, run, space, shift=shift, other=other)
+        cases.append(case)
+
+    cases += [diagonal_case("lub_diagonal_19u5", 19.5), diagonal_case("lub_diagonal_20u5", 20.5)]
+
+    # L-shaped N+ area whose short leg lies beside the tie and whose arm reaches 24 um
+    bent = Case("lub_bent")
+    bent.tie(-1, -10, 0, 10)
+    bent.box(ACTIV, 1, -1, 2, 10)
+    bent.box(ACTIV, 1, 9, 24, 10)
+    cases.append(bent)
 
     for name, layer in METALS.items():
         case = Case(f"{name}_close")
