@@ -3,7 +3,7 @@
 * beta multiplier
 M1 n1 n1 VSS VSS sg13_hv_nmos w=5u l=4u ; 2.5 ua unit, long for matching and low output-drain sensitivity
 M2 p n1 rs VSS sg13_hv_nmos w=20u l=4u ng=4 ; four units, k = 4
-X1 rs VSS VSS rppd w=0.5u l=80u ; about 42 kohm, sets gm of the unit to 1/r
+X1 rs VSS VSS rppd w=0.5u l=12.725u b=5 ; about 42 kohm, sets gm of the unit to 1/r; six stripes, 80 um with the bends
 M3 n1 p VDDA VDDA sg13_hv_pmos w=4u l=4u ; 1:1 mirror, vsg about 1.1 v
 M4 p p VDDA VDDA sg13_hv_pmos w=4u l=4u
 
