@@ -37,16 +37,13 @@ cready ready 0 20f
 
 
 .control
-save i(vdda) i(vddd) @n.xdut.xcore.xbias.xm7.nsg13_hv_nmos[ids]
+save i(vdda) i(vddd)
 tran 1n 20u 0 10n
 meas tran idda avg i(vdda) from=10u to=20u
 meas tran iddd avg i(vddd) from=10u to=20u
-meas tran istart avg @n.xdut.xcore.xbias.xm7.nsg13_hv_nmos[ids] from=10u to=20u
 let ivdda_ua = abs(idda)*1e6
 let ivddd_ua = abs(iddd)*1e6
-let startup_branch_ua = abs(istart)*1e6
 echo "ivdda_ua = $&ivdda_ua"
 echo "ivddd_ua = $&ivddd_ua"
-echo "startup_branch_ua = $&startup_branch_ua"
 .endc
 .end

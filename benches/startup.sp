@@ -21,7 +21,7 @@ xl2 d2 d2 vdda vdda sg13_hv_pmos w=14u l=2u ng=2
 vm2 d2 ib2 0
 
 .tran 5n {tstop} 0 20n
-.save v(ramp_us) v(ib1) i(vm1) i(vm2) i(vdda) @n.x1.xm7.nsg13_hv_nmos[ids]
+.save v(ramp_us) v(ib1) i(vm1) i(vm2) i(vdda)
 
 .control
 run
@@ -34,8 +34,6 @@ let ib2_ua = abs(i(vm2)[last])*1e6
 echo "ib2_ua = $&ib2_ua"
 let ivdda_ua = abs(i(vdda)[last])*1e6
 echo "ivdda_ua = $&ivdda_ua"
-let startup_branch_ua = abs(@n.x1.xm7.nsg13_hv_nmos[ids][last])*1e6
-echo "startup_branch_ua = $&startup_branch_ua"
 if ib1_ua >= 5 and ib1_ua <= 20
   let dev = abs(v(ib1) - final)
   meas tran t_enter when dev=0.01 cross=last
