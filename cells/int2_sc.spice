@@ -2,10 +2,13 @@
 .subckt int2_sc VDDA VSS v1 vcm vrefp vrefn x2 v2 p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb rst rstb
 
 * capacitors; cs2 and cr2 share their top-plate node and switches
-XCs2 top2 bots cap_cmim w=18.257u l=18.257u ; 0.5 pf unit, a2 = cs2/ci2 = 1/2
-XCr2 top2 botr cap_cmim w=12.91u l=12.91u ; 0.25 pf, a2 b2 = cr2/ci2 = 1/4
-XCi2a x2 v2 cap_cmim w=18.257u l=18.257u ; two 0.5 pf units, 1 pf
-XCi2b x2 v2 cap_cmim w=18.257u l=18.257u
+XCs2a top2 bots cap_cmim w=12.91u l=12.91u ; 0.25 pf unit on the 5 nm grid, every capacitor built from it so the ratios track
+XCs2b top2 bots cap_cmim w=12.91u l=12.91u ; two units, a2 = cs2/ci2 = 1/2
+XCr2 top2 botr cap_cmim w=12.91u l=12.91u ; one unit, a2 b2 = cr2/ci2 = 1/4
+XCi2a x2 v2 cap_cmim w=12.91u l=12.91u ; four units, 1 pf
+XCi2b x2 v2 cap_cmim w=12.91u l=12.91u
+XCi2c x2 v2 cap_cmim w=12.91u l=12.91u
+XCi2d x2 v2 cap_cmim w=12.91u l=12.91u
 
 * cs2 samples v1 on p1d, returns to vcm on p2d
 Mv1n bots p1d v1 VSS sg13_hv_nmos w=1u l=0.45u ; 0.5 pf needs half the conductance of the first stage
