@@ -21,7 +21,7 @@ LEAF_CONFIGS := $(filter-out signoff/dsm.toml,$(CONFIGS))
 DSM_JOBS ?= 6
 LEAF_JOBS ?= 2
 
-build: build/dsm_seq.spice $(LAYOUTS:%=build/gds/%.gds)
+build: build/dsm_seq.spice $(LAYOUTS:%=build/merged/%.spice)
 
 build/dsm_seq.json: rtl/dsm_seq.sv scripts/synth.tcl
 	mkdir -p build
@@ -38,6 +38,12 @@ build/gds/ota2.gds: layout/ota1.py layout/kit.py
 build/gds/%.gds: layout/%.py layout/kit.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd output=$@
+
+# the macro's benches simulate each leaf's extraction with its parallel fingers merged
+build/merged/%.spice: build/gds/%.gds scripts/merge_fingers.py
+	mkdir -p build/merged
+	signoff extract signoff/$*.toml $* > /dev/null
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
 
 test:
 	$(PYTHON) -m pytest -q tests
