@@ -7,6 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 4
 CROSSINGS := ss_cold_hv,ss_hot_hv,ff_hot_lv,ff_cold_lv,tt_passives_bcs,tt_passives_wcs
 BLOCK_BENCHES := ota1_ac ota2_ac ota1_offset comp_offset startup clkgen_timing ls_up_timing
+# each drawn leaf's own bench, on its own configuration
+LEAF_BENCHES := ota2:ota2_alone_ac int2_sc:int2_charge comp:comp_decision bias:startup clkgen:clkgen_alone \
+	ls_up:ls_up_alone ls_up_clk:ls_up_clk_alone ls_dn:ls_dn_alone
 comma := ,
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -99,6 +102,10 @@ crossings: build
 	signoff sim crossings/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 		--out build/crossings/blocks
 	signoff sim crossings/int1_sc.toml int1_charge --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/int1_sc
+	@set -e; for leaf in $(LEAF_BENCHES); do \
+		signoff sim crossings/$${leaf%%:*}.toml $${leaf#*:} --corner $(CROSSINGS) -j $(JOBS) \
+			--out build/crossings/$${leaf%%:*}; \
+	done
 	signoff sim crossings/crossings.toml modulator --corner ss_cold_hv,ss_hot_hv -j $(JOBS) --out build/crossings/modulator
 	signoff sim crossings/crossings.toml power_up --corner ff_hot,ss_cold --at vddd_first=0 --at ramp_us=1,100 \
 		-j $(JOBS) --out build/crossings/vdda_first
