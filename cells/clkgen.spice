@@ -30,10 +30,10 @@ Mp5 p1 e1x VSS VSS sg13_hv_nmos w=1.5u l=0.45u ; as Mp3
 Mp6 p1 e1x VDDA VDDA sg13_hv_pmos w=3u l=0.45u ; as Mp4
 
 * phase 1 delay to the bottom-plate phase
-Md5 f1b e1 VSS VSS sg13_hv_nmos w=0.3u l=2u ; long, top-plate to bottom-plate delay
-Md6 f1b e1 VDDA VDDA sg13_hv_pmos w=0.6u l=2u ; twice the nmos for equal edges
-Md7 f1 f1b VSS VSS sg13_hv_nmos w=0.3u l=2u ; as Md5
-Md8 f1 f1b VDDA VDDA sg13_hv_pmos w=0.6u l=2u ; as Md6
+Md5 f1b e1 VSS VSS sg13_hv_nmos w=0.3u l=1.6u ; top-plate to bottom-plate delay, no longer than needed since all of it is dead time
+Md6 f1b e1 VDDA VDDA sg13_hv_pmos w=0.6u l=1.6u ; twice the nmos for equal edges
+Md7 f1 f1b VSS VSS sg13_hv_nmos w=0.3u l=1.6u ; as Md5
+Md8 f1 f1b VDDA VDDA sg13_hv_pmos w=0.6u l=1.6u ; as Md6
 
 * phase 1 bottom-plate drivers
 Mq1 f1x f1 VSS VSS sg13_hv_nmos w=0.6u l=0.45u ; as Mp1
@@ -58,10 +58,10 @@ Mr5 p2 e2x VSS VSS sg13_hv_nmos w=1.5u l=0.45u ; as Mp3
 Mr6 p2 e2x VDDA VDDA sg13_hv_pmos w=3u l=0.45u ; as Mp4
 
 * phase 2 delay to the bottom-plate phase
-Md13 f2b e2 VSS VSS sg13_hv_nmos w=0.3u l=2u ; as Md5
-Md14 f2b e2 VDDA VDDA sg13_hv_pmos w=0.6u l=2u ; as Md6
-Md15 f2 f2b VSS VSS sg13_hv_nmos w=0.3u l=2u ; as Md5
-Md16 f2 f2b VDDA VDDA sg13_hv_pmos w=0.6u l=2u ; as Md6
+Md13 f2b e2 VSS VSS sg13_hv_nmos w=0.3u l=1.6u ; as Md5
+Md14 f2b e2 VDDA VDDA sg13_hv_pmos w=0.6u l=1.6u ; as Md6
+Md15 f2 f2b VSS VSS sg13_hv_nmos w=0.3u l=1.6u ; as Md5
+Md16 f2 f2b VDDA VDDA sg13_hv_pmos w=0.6u l=1.6u ; as Md6
 
 * phase 2 bottom-plate drivers
 Ms1 f2x f2 VSS VSS sg13_hv_nmos w=0.6u l=0.45u ; as Mp1

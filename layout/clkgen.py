@@ -9,24 +9,22 @@ box = leaf.box
 
 # devices of cells/clkgen.spice, column by column from west to east: name, drain, gate, source, w, l
 # Each column holds its nmos below the channel and its pmos above it. Each phase's long delay devices form
-# a group of their own between the drivers that they feed, so the slow nodes stay short; the strong
-# drivers take the long port tracks to the west edge.
+# a group of their own between the drivers that they feed, so the slow nodes stay short. The port bus runs
+# south of the VSS rail, out of the channel, and only the strong drivers reach down to it.
 COLUMNS = [
-    # decision latch, phase 1 bottom-plate drivers
+    # latch storage, phase 1 bottom-plate drivers and the latch gates, which f1 and f1b feed
     [("Ml5", "dl", "dlb", "VSS", 0.3, 0.45), ("Ml6", "dl", "dlb", "VDDA", 0.6, 0.45)],
     [("Ml3", "dlb", "dx", "VSS", 0.3, 0.45), ("Ml4", "dlb", "dx", "VDDA", 0.6, 0.45)],
-    [("Ml7", "dx", "f1b", "dl", 0.3, 0.45), ("Ml8", "dx", "f1", "dl", 0.3, 0.45)],
-    [("Ml1", "dx", "f1", "d", 0.6, 0.45), ("Ml2", "dx", "f1b", "d", 0.6, 0.45)],
     [("Mq5", "p1d", "f1x", "VSS", 1.5, 0.45), ("Mq6", "p1d", "f1x", "VDDA", 3, 0.45)],
     [("Mq3", "p1db", "f1", "VSS", 1.5, 0.45), ("Mq4", "p1db", "f1", "VDDA", 3, 0.45)],
     [("Mq1", "f1x", "f1", "VSS", 0.6, 0.45), ("Mq2", "f1x", "f1", "VDDA", 1.2, 0.45)],
+    [("Ml1", "dx", "f1", "d", 0.6, 0.45), ("Ml2", "dx", "f1b", "d", 0.6, 0.45)],
+    [("Ml7", "dx", "f1b", "dl", 0.3, 0.45), ("Ml8", "dx", "f1", "dl", 0.3, 0.45)],
     # phase 1 delay devices
-    None,
-    [("Md7", "f1", "f1b", "VSS", 0.3, 2), ("Md8", "f1", "f1b", "VDDA", 0.6, 2)],
-    [("Md5", "f1b", "e1", "VSS", 0.3, 2), ("Md6", "f1b", "e1", "VDDA", 0.6, 2)],
+    [("Md7", "f1", "f1b", "VSS", 0.3, 1.6), ("Md8", "f1", "f1b", "VDDA", 0.6, 1.6)],
+    [("Md5", "f1b", "e1", "VSS", 0.3, 1.6), ("Md6", "f1b", "e1", "VDDA", 0.6, 1.6)],
     [("Md1", "e1b", "n1", "VSS", 0.3, 3), ("Md2", "e1b", "n1", "VDDA", 0.6, 3)],
     [("Md3", "e1", "e1b", "VSS", 0.3, 3), ("Md4", "e1", "e1b", "VDDA", 0.6, 3)],
-    None,
     # phase 1 top-plate drivers
     [("Mp1", "e1x", "e1", "VSS", 0.6, 0.45), ("Mp2", "e1x", "e1", "VDDA", 1.2, 0.45)],
     [("Mp3", "p1b", "e1", "VSS", 1.5, 0.45), ("Mp4", "p1b", "e1", "VDDA", 3, 0.45)],
@@ -42,12 +40,10 @@ COLUMNS = [
     [("Mr3", "p2b", "e2", "VSS", 1.5, 0.45), ("Mr4", "p2b", "e2", "VDDA", 3, 0.45)],
     [("Mr1", "e2x", "e2", "VSS", 0.6, 0.45), ("Mr2", "e2x", "e2", "VDDA", 1.2, 0.45)],
     # phase 2 delay devices
-    None,
     [("Md11", "e2", "e2b", "VSS", 0.3, 3), ("Md12", "e2", "e2b", "VDDA", 0.6, 3)],
     [("Md9", "e2b", "n2", "VSS", 0.3, 3), ("Md10", "e2b", "n2", "VDDA", 0.6, 3)],
-    [("Md13", "f2b", "e2", "VSS", 0.3, 2), ("Md14", "f2b", "e2", "VDDA", 0.6, 2)],
-    [("Md15", "f2", "f2b", "VSS", 0.3, 2), ("Md16", "f2", "f2b", "VDDA", 0.6, 2)],
-    None,
+    [("Md13", "f2b", "e2", "VSS", 0.3, 1.6), ("Md14", "f2b", "e2", "VDDA", 0.6, 1.6)],
+    [("Md15", "f2", "f2b", "VSS", 0.3, 1.6), ("Md16", "f2", "f2b", "VDDA", 0.6, 1.6)],
     # phase 2 bottom-plate drivers and reference selects
     [("Ms1", "f2x", "f2", "VSS", 0.6, 0.45), ("Ms2", "f2x", "f2", "VDDA", 1.2, 0.45)],
     [("Ms3", "p2db", "f2", "VSS", 1.5, 0.45), ("Ms4", "p2db", "f2", "VDDA", 3, 0.45)],
@@ -59,17 +55,21 @@ COLUMNS = [
     [("Mt5", "selp", "selpb", "VSS", 1, 0.45), ("Mt6", "selp", "selpb", "VDDA", 2, 0.45)],
     [("Mu5", "seln", "selnb", "VSS", 1, 0.45), ("Mu6", "seln", "selnb", "VDDA", 2, 0.45)],
 ]
-# ports taken west as one bus, in the order of the tracks from the channel's south edge
+# ports taken west as one bus, in the order of the tracks from its north edge
 PORTS = ["p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db", "selp", "selpb", "seln", "selnb", "clka", "d", "db"]
+# The latch outputs run the whole length to the selects, so they join the bus and stay off the slow nodes.
+# An empty track beside each of them keeps the pair from coupling to each other and to p1.
+BUS = ["dl", None, "dlb", None] + PORTS
 
 GAP = 0.35  # from the wider device of a column to the next column
-GROUP_GAP = 4.0  # sets the delay group apart
 TRACK_PITCH = 0.9  # wider than the rules ask, against coupling between the tracks
 PORT_PITCH = 0.6
 TRACK_WIDTH = 0.3
-CHANNEL_Y = 3.0  # lowest track, above the tallest nmos and its gate contact
+NMOS_TOP = 1.5  # every nmos ends here, so its stubs to the channel are as short as the widest one's
+CHANNEL_Y = 3.0  # lowest track, above the nmos gate contacts
 WEST = -3.0
 RAIL_LOW = -1.2
+BUS_Y = RAIL_LOW - 2.0  # top port track, clear of the VSS rail
 
 
 def shift(length):
@@ -82,9 +82,6 @@ def place():
     x = 0.0
     placed = []
     for column in COLUMNS:
-        if column is None:
-            x += GROUP_GAP - GAP
-            continue
         nmos, pmos = column
         length = nmos[5]
         placed.append((nmos, x, "n"))
@@ -107,30 +104,29 @@ for device, x, _ in placed:
         low, high = extent.get(net, [pin_x, pin_x])
         extent[net] = [min(low, pin_x), max(high, pin_x)]
 
-# tracks: one each for the ports, the other nets packed from the west
-track = {net: index for index, net in enumerate(PORTS)}
+# tracks: one each for the bus nets, the others packed from the west
+track = {net: index for index, net in enumerate(BUS) if net}
 ends = []
-for net in sorted((net for net in extent if net not in PORTS), key=lambda net: extent[net][0]):
+for net in sorted((net for net in extent if net not in BUS), key=lambda net: extent[net][0]):
     low, high = extent[net]
     for index, end in enumerate(ends):
         if end + 0.9 <= low:
             ends[index] = high
-            track[net] = len(PORTS) + index
+            track[net] = len(BUS) + index
             break
     else:
         ends.append(high)
-        track[net] = len(PORTS) + len(ends) - 1
-TRACKS = len(PORTS) + len(ends)
+        track[net] = len(BUS) + len(ends) - 1
+TRACKS = len(BUS) + len(ends)
 
 
 def track_y(net):
-    # the port tracks, driven hard, at a tighter pitch, so every other net's stubs stay short
-    if track[net] < len(PORTS):
-        return CHANNEL_Y + PORT_PITCH * track[net]
-    return CHANNEL_Y + PORT_PITCH * len(PORTS) + TRACK_PITCH * (track[net] - len(PORTS))
+    if track[net] < len(BUS):
+        return BUS_Y - PORT_PITCH * track[net]
+    return CHANNEL_Y + TRACK_PITCH * (track[net] - len(BUS))
 
 
-PMOS_Y = CHANNEL_Y + PORT_PITCH * len(PORTS) + TRACK_PITCH * (TRACKS - len(PORTS) - 1) + 1.5
+PMOS_Y = CHANNEL_Y + TRACK_PITCH * (TRACKS - len(BUS) - 1) + 1.5
 RAIL_HIGH = PMOS_Y + 6.0
 
 
@@ -174,12 +170,12 @@ def metal4_stub(net, x, y):
 
 def draw(device, x, kind):
     name, drain, gate, source, w, l = device
-    y = 0.0 if kind == "n" else PMOS_Y
+    y = NMOS_TOP - w if kind == "n" else PMOS_Y
     leaf.place("nmosHV" if kind == "n" else "pmosHV", x, y, w=f"{w:g}u", l=f"{l:g}u", ng=1)
     middle = x + 0.34 + l / 2
     for net, pin_x, role in pins_of(device, x):
         if role == "diffusion" and net == "VSS":
-            box("Metal1", pin_x - 0.08, RAIL_LOW, pin_x + 0.08, 0.3)
+            box("Metal1", pin_x - 0.08, RAIL_LOW, pin_x + 0.08, y + 0.3)
         elif role == "diffusion" and net == "VDDA":
             box("Metal1", pin_x - 0.08, y + w - 0.3, pin_x + 0.08, RAIL_HIGH - 1.0)
         elif role == "diffusion":
@@ -188,10 +184,10 @@ def draw(device, x, kind):
 
     # gate contact on the channel side
     if kind == "n":
-        box("GatPoly", x + 0.34, w, x + 0.34 + l, w + 0.52)
-        box("Cont", middle - 0.08, w + 0.29, middle + 0.08, w + 0.45)
-        box("Metal1", middle - 0.13, w + 0.24, middle + 0.13, w + 0.84)
-        metal4_stub(gate, middle, w + 0.64)
+        box("GatPoly", x + 0.34, NMOS_TOP, x + 0.34 + l, NMOS_TOP + 0.52)
+        box("Cont", middle - 0.08, NMOS_TOP + 0.29, middle + 0.08, NMOS_TOP + 0.45)
+        box("Metal1", middle - 0.13, NMOS_TOP + 0.24, middle + 0.13, NMOS_TOP + 0.84)
+        metal4_stub(gate, middle, NMOS_TOP + 0.64)
     else:
         box("GatPoly", x + 0.34, y - 0.52, x + 0.34 + l, y)
         box("Cont", middle - 0.08, y - 0.45, middle + 0.08, y - 0.29)
