@@ -19,6 +19,8 @@ all: build
 	signoff sim signoff/dsm.toml modulator --corner $(CORNER)
 
 LAYOUTS := ota1 ota2 int1_sc int2_sc comp bias clkgen ls_up ls_up_clk ls_dn
+# largest first, for the picture
+LAYOUT_ORDER := int1_sc int2_sc ota1 ota2 bias clkgen comp ls_up ls_up_clk ls_dn
 LEAF_CONFIGS := $(filter-out signoff/dsm.toml,$(CONFIGS))
 # cores of the modulator's configuration and of the leaves' configurations, which run beside it
 DSM_JOBS ?= 6
@@ -53,6 +55,10 @@ test:
 
 rules: $(LAYOUTS:%=build/gds/%.gds)
 	$(PYTHON) scripts/rules.py $^
+
+doc/leaves_layout.png: $(LAYOUTS:%=build/gds/%.gds) scripts/layout_png.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r scripts/layout_png.py -rd size=1000 -rd row_um=330 \
+		-rd gds=$(subst $(eval) ,$(comma),$(LAYOUT_ORDER:%=build/gds/%.gds)) -rd png=$@
 
 mutants:
 	$(PYTHON) tests/rule_mutants.py

@@ -248,3 +248,117 @@ Clock buffer removed by the flow
 The stock flow's ``remove_buffers`` before global placement deleted the sg13g2_buf_4 that the RTL places on
 CLK, and the clock tree then started at the pin. flow/floorplan.tcl marks the instance dont_touch, so the tree
 is built behind it as in the co-simulated gate netlist.
+
+Metal1 notches at the n-tap ends
+--------------------------------
+
+The first DRC run of ota2 reported 12 M1.b errors at the corners of the n-tap ring and at the ends of its tap
+columns. The ntap1 PCell draws its own Metal1 0.08 um inside its sides and 0.08 to 0.17 um inside its ends,
+depending on its length, and the script's Metal1 over the taps was inset 0.1 um, which left slivers 0.02 um wide
+and notches of 0.11 um. ota1's lengths happened to leave 0.2 um. The Metal1 over an n-tap is now inset 0.08 um.
+
+NMOS bias line beside one input of OTA1
+---------------------------------------
+
+In the drawn OTA1 the nb bus ran 0.42 um from the inp gate bus over about 16 um, and its Metal3 track 0.7 um from
+the inn track (x1) over about 35 um, which the extraction gave as about 2 fF from nb to each input, on different
+stretches of the two. nb now runs with a VSS line on Metal2 and a VSS track on Metal3 between it and the input
+buses, and the coupling is 0.17 fF to inp and 0.08 fF to inn. The rows moved by less than 0.1 degree
+(doc/layout.rst).
+
+Length of the folded bias resistor
+----------------------------------
+
+The first LVS of bias read the rppd as 85.88 um against the schematic's straight 80 um, because the PCell's l is
+the length of one stripe and LVS counts each of its five bends. Six stripes of 12.355 um then matched, but the
+kit's model counts a bend as 0.727 um, so the extraction simulated 77.8 um and ib1 read about 4 % high (10.64 uA
+at tt against 10.19 uA). The schematic now gives the PCell's own l of 12.725 um and b of 5, the layout draws the
+same, and both simulate as 79.985 um (ib1 10.19 uA at tt in ``signoff run signoff/bias.toml``).
+
+First DRC runs of the new leaves
+--------------------------------
+
+The first runs of the leaves' configurations reported: pSD.b in bias, where the 2/4 um PMOS units 0.52 um apart
+left 0.16 um between their pSD, mended with one pSD rectangle over the row as in ota1; M1.d and M2.d on lone gate
+via pads under the minimum area in bias (now 0.52 by 0.29 um), on the via pads of the 0.3 um wide devices in
+clkgen (14 errors, now 0.5 um long) and on the Metal1 pads of the 0.13 um lv gates in ls_up (0.078 um2, now
+0.36 um wide) and the inner stripe of its pull-up PCell (lengthened 0.3 um); and Pin.f_M2 in comp, where the pin
+boxes of clk, d and db ran 5 nm past the ends of their tracks.
+
+Comparator offset from its routing channel
+------------------------------------------
+
+The first drawn comparator put its threshold at -19.2 mV on the extraction against +1.6 mV on the schematic
+(``signoff sim signoff/comp.toml comp_decision --corner tt``, with ``--schematic`` for the second). Every net ran
+on its own track in one channel between the rows, and the neighbouring tracks coupled one side of the latch far
+more than the other: 1.70 fF from an to on against 0.13 fF from ap to op, and 3.54 fF from onb to op against
+0.004 fF from opb to on. ap, an, on, op, onb and opb now each run between grounded Metal2 shields, and the two
+tracks of each pair, and of d and db, have the same length. The threshold is now 1.1 to 2.0 mV at the corners.
+
+Decision-time bench that never decided
+--------------------------------------
+
+The first comparator decision deck applied +/- 1 mV about VCM, and at tt d never moved, on the schematic or the
+extraction, so every measure came back empty. The 1 kOhm source on inp against 100 Ohm on inn, as in
+comp_offset, moves the threshold by 1.6 mV through kickback alone. The deck now finds the threshold first by
+bisection (ten short runs, to 0.04 mV) and then applies 1 mV above and below it. A decision of the wrong sign
+finds no crossing and voids the run.
+
+Clock generator dead time on its extraction
+-------------------------------------------
+
+The first drawn clkgen read 29.0 ns of dead time at ss_hot on its extraction against 13.98 ns on the schematic
+(``signoff sim signoff/clkgen.toml clkgen_alone --corner ss_hot`` with and without ``--schematic``), over the
+20 ns row. The delay-chain nodes e1, f1, e2 and f2 carried 30 to 35 fF, because their tracks ran from a delay
+group at one end of the leaf to the drivers at the other, and each device's gate and drain stubs ran side by side
+on one metal (5.1 fF from e1 to e1x, multiplied as Miller capacitance). A run of the extraction without its
+wiring capacitance read 12.2 ns, with only the e1 and e1b wiring 16.0 ns and with only f1 and f1b 15.2 ns, while
+e2 and f2 added less than 0.2 ns, since the worst case is p2's dead time, which runs through e1 and f1. These
+steps followed, each measured at ss_hot on the leaf's bench, with the macro's bench (``signoff sim
+signoff/dsm.toml clkgen_timing``) where it was run:
+
+================================================================ =========== =========== ===============
+Change                                                           Dead (ns)   Gap (ns)    Macro dead /
+                                                                                         gap ff_cold
+================================================================ =========== =========== ===============
+each delay group between the drivers it feeds                    24.4
+track pitch widened to 0.9 um                                    24.9
+gate and diffusion stubs on different metals                     21.75
+each PMOS shifted east of its NMOS                               20.5
+port tracks packed at 0.6 um                                     19.76       9.19        20.39 / 4.00
+ports on a bus south of the VSS rail                             17.71       8.14
+dl and dlb on that bus, an empty track beside each               17.13       7.78
+latch gates beside phase 1's delay group                         16.77       7.78
+space around the delay groups removed                            16.63       7.83
+every NMOS aligned at its top edge                               16.47       7.76        17.09 / 3.42
+bottom-plate delay devices (Md5 to Md8, Md13 to Md16) at 1.6 um  15.10       7.60        15.72 / 3.34
+================================================================ =========== =========== ===============
+
+The macro's row failed at 20.39 ns with the first layout that met the leaf's own, because the macro's bench adds
+ls_up_clk's extraction and the estimated phase loads. The last step shortens only the chain between each phase
+and its delayed copy, which adds to the dead time but not to the gap, so the gap at ff_cold stays near 3.3 ns,
+and the delay from p1 to p1d falls from 1.93 to 1.46 ns at ff_cold. Wider delay devices (14.67 ns) were tried on
+a hand-edited extraction and dropped, because the gap falls with them.
+
+Device probes lost in the extraction
+------------------------------------
+
+Once bias was drawn, the startup and pd_current decks stopped with "RHS ... invalid", because they read the
+current of the start-up injector through its device name (@n.x1.xm7...), and the extraction numbers its devices
+afresh. The figure they printed (startup_branch_ua) judged nothing, so both decks now leave it out.
+
+Whole-macro runs slower on the extractions
+------------------------------------------
+
+With all ten extractions as signoff writes them, the 20-clock timing run took 3.19 s of CPU a clock at tt and
+3.27 s at ss_cold against 2.54 s and 2.57 s with eight leaves on their schematics, run side by side on this
+machine (``signoff sim signoff/dsm.toml timing --corner tt,ss_cold`` in both trees), at the same 441 to 447
+time points a clock. The extraction gives every finger and dummy its own device (58 in ota1 and in ota2 against
+18 in the schematic), and each is evaluated at every time point. At 26 % more a clock the modulator run at
+ff_cold, which needs its second attempt, would have taken about 33 minutes alone, over CI's aim of 30 minutes.
+The macro's configuration now reads each leaf's extraction through scripts/merge_fingers.py, which merges
+parallel fingers into one device with their widths, junction areas and perimeters summed and leaves out
+shorted dummies, and the runs took 2.21 s and 2.27 s a clock. OTA2's phase margin moved by less than 0.02 degree
+and OTA1's by 0.05 degree (``signoff sim`` of ota1_ac and ota2_ac at tt and ff_cold on both netlists). A
+change of a leaf's schematic must be followed by ``make build``, because ``signoff sim`` reads the merged netlist
+as it is and refuses one that no longer matches the schematic.

@@ -1,8 +1,9 @@
-# KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout_png.py \
-#     -rd gds=build/gds/ota1.gds -rd png=doc/ota1_layout.png
 import pya
 
 width = int(globals().get("size", "900"))
+row_width = float(globals().get("row_um", "260"))
+SPACE = 8.0
+NAME_LAYER = (255, 0)
 
 # drawn layers only, bottom up, with their colours
 SHOWN = [
@@ -18,11 +19,33 @@ SHOWN = [
     ((67, 0), 0x9e9e9e, "Metal5"),
     ((36, 0), 0x5e35b1, "MIM"),
     ((126, 0), 0xf06292, "TopMetal1"),
+    (NAME_LAYER, 0x000000, "name"),
 ]
+
+# each leaf's top cell side by side, rows filled from the left, its name below it
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("leaves")
+names = layout.layer(*NAME_LAYER)
+x = y = row_height = 0.0
+for path in gds.split(","):
+    source = pya.Layout()
+    source.read(path)
+    leaf = source.top_cell()
+    cell = layout.create_cell(leaf.name)
+    cell.copy_tree(leaf)
+    box = cell.dbbox()
+    if x > 0 and x + box.width() > row_width:
+        x, y, row_height = 0.0, y - row_height - 3 * SPACE, 0.0
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x - box.left, y - box.top)))
+    top.shapes(names).insert(pya.DText(leaf.name, x, y - box.height() - SPACE))
+    x += box.width() + SPACE
+    row_height = max(row_height, box.height())
 
 colours = {layer: (colour, name) for layer, colour, name in SHOWN}
 view = pya.LayoutView()
-view.load_layout(gds, False)
+view.show_layout(layout, False)
+view.max_hier()
 entry = view.begin_layers()
 while not entry.at_end():
     node = entry.current()
@@ -35,9 +58,9 @@ while not entry.at_end():
 
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.max_hier()
+view.set_config("text-visible", "true")
+view.set_config("default-text-size", "4")
 view.zoom_fit()
-box = view.active_cellview().cell.dbbox()
+box = top.dbbox()
 height = int(width * box.height() / box.width())
 view.save_image_with_options(png, width, height, 0, 0, 0, box.enlarged(1, 1), False)
