@@ -358,7 +358,8 @@ time points a clock. The extraction gives every finger and dummy its own device 
 ff_cold, which needs its second attempt, would have taken about 33 minutes alone, over CI's aim of 30 minutes.
 The macro's configuration now reads each leaf's extraction through scripts/merge_fingers.py, which merges
 parallel fingers into one device with their widths, junction areas and perimeters summed and leaves out
-shorted dummies, and the runs took 2.21 s and 2.27 s a clock. OTA2's phase margin moved by less than 0.02 degree
+shorted dummies, and the runs took 2.21 s and 2.27 s a clock against 2.67 s and 2.66 s for the tree with eight
+leaves on their schematics, run beside them. OTA2's phase margin moved by less than 0.02 degree
 and OTA1's by 0.05 degree (``signoff sim`` of ota1_ac and ota2_ac at tt and ff_cold on both netlists). A
 change of a leaf's schematic must be followed by ``make build``, because ``signoff sim`` reads the merged netlist
 as it is and refuses one that no longer matches the schematic.

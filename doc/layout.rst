@@ -1,42 +1,71 @@
-Layout of the first integrator
-==============================
+Layout of the analog leaves
+===========================
 
-The first integrator is drawn as two leaves, ota1 and int1_sc. Each is a KLayout script under layout/ that places
-the kit's own PCells (library SG13_dev) and draws their wires, and ``make build`` writes its GDS into build/gds/.
-The wiring between the two leaves and to the rest of the core stays in top/dsm_core.spice with its estimated wire
-loads, which sit on the blocks' ports and model the routes between blocks. The phase lines inside int1_sc are
-part of its extraction as well, so that short piece of route is counted twice, which errs towards slower phases. Each leaf has a configuration of kind analog (signoff/ota1.toml, signoff/int1_sc.toml) that runs the kit's
-KLayout DRC deck, LVS and a capacitance extraction, and holds one row on the leaf alone. The layout keys in
-signoff/dsm.toml put both extractions into every macro bench that uses the leaves.
+Every analog leaf is drawn by a short KLayout script under layout/ that places the kit's own PCells (library
+SG13_dev) one at a time and writes out every wire, and ``make build`` writes its GDS into build/gds/. The scripts
+share layout/kit.py, which holds the layer table and a small class that places a PCell, draws a rectangle or a
+pin and returns a transistor's contact columns and gates. ota1 and ota2 come from one script (layout/ota1.py,
+``-rd cell=ota2``), since ota2 is ota1 at half the widths and Cc. The wiring between the leaves stays in
+top/dsm_core.spice with its estimated wire loads on the blocks' ports until the core is drawn whole. The phase
+lines inside int1_sc and int2_sc are part of their extractions as well, so that short piece of route is counted
+twice, which errs towards slower phases.
 
-ota1
-----
+Each leaf has a configuration of kind analog (signoff/NAME.toml with its own limits file) that runs the kit's
+KLayout DRC deck, LVS and a capacitance extraction, and holds its rows on the leaf alone and its area. The layout
+keys in signoff/dsm.toml put all ten extractions into every macro bench, so the locked rows are judged on them.
 
-.. image:: ota1_layout.png
+.. image:: leaves_layout.png
 
-The input pair M1 and M2 is split into 12.5/1 um units in two rows, D A B B A D over D B A A B D, with a dummy at
-each row end, so the pair is common-centroid in both directions. The gate and drain buses are mirrored between the
-rows. The PMOS mirror M3 and M4 is interdigitated as D M3 M4 M4 M3 D on 15 um fingers. Mpb and Mpm share one
+================ ========== =============================================================== ====================
+Leaf             Area (um2) Own row on the extraction                                       Limit
+================ ========== =============================================================== ====================
+ota1             4,210      phase margin into 3 pF                                          55 deg min
+ota2             2,731      phase margin into 1 pF                                          55 deg min
+int1_sc          17,813     charge per clock into x1 held at VCM, input-referred            +/- 0.5 mV
+int2_sc          12,429     charge per clock into x2 held at VCM, referred to v1             +/- 2 mV
+comp             1,204      decision time for 1 mV of overdrive                             50 ns max
+bias             2,628      settling after 1 us and 100 us VDDA ramps, and ib1              5 us max, 5 to 20 uA
+clkgen           3,461      non-overlap gap and dead time, clock through ls_up_clk          2 ns min, 20 ns max
+ls_up            730        output with VDDD at 0 V, and delay at VDDD 1.08 V               2.5 V min, 20 ns max
+ls_up_clk        730        output with VDDD at 0 V, and delay at VDDD 1.08 V               0.3 V max, 10 ns max
+ls_dn            85         delay from VDDA to VDDD levels                                  10 ns max
+================ ========== =============================================================== ====================
+
+The areas are the bounding boxes that LVS reports. The figures of every row at each corner are in the README,
+from the final CI run.
+
+ota1 and ota2
+-------------
+
+The input pair M1 and M2 is split into units of 12.5/1 um (ota2: 6.25/1 um) in two rows, D A B B A D over D B A A
+B D, with a dummy at each row end, so the pair is common-centroid in both directions. The gate and drain buses are
+mirrored between the rows. The PMOS mirror M3 and M4 is interdigitated as D M3 M4 M4 M3 D. Mpb and Mpm share one
 three-finger PCell. A p-tap ring with columns between the NMOS groups ties the substrate to VSS, and an n-tap
-ring with columns inside one NWell ties the PMOS wells to VDDA. One thick-oxide rectangle covers every device.
-Cc (cap_cmim, 31.62 um square) is placed over the second-stage sink M7 and its substrate ring, so its bottom plate
-(out) couples only to out, VSS and a little of nb. Rz (rppd) sits beside the PMOS ring next to o1. The ports are
-labelled on Metal3, and VDDA and VSS on the Metal1 rings. LVS merges the split units back to the schematic's
-sizes and drops the dummies, whose terminals all lie on VSS or VDDA.
+ring with columns inside one NWell ties the PMOS wells to VDDA. One thick-oxide rectangle covers every device. Cc
+(31.62 um square, ota2 22.36 um) is placed over the second-stage sink M7 and its substrate ring, so its bottom
+plate (out) couples only to out, VSS and a little of nb. Rz (rppd) sits beside the PMOS ring next to o1. ota2
+keeps ota1's plan in x with every finger halved, so it is as wide as ota1 and about 60 % as tall.
+
+The NMOS bias line nb runs between VSS lines away from the inputs: a VSS line on Metal2 between the nb bus and the
+gate buses of the pair, and a VSS track on Metal3 between the nb track and the inn track (x1). Before, nb ran
+0.42 um from the inp gate bus over about 16 um and 0.7 um from the inn track over about 35 um, beside one input
+only, and the extraction gave about 2 fF from nb to each input. With the VSS lines it gives 0.17 fF to inp and
+0.08 fF to inn, where the input tracks cross the nb bus on their way to the pins. ota1's rows moved by less than
+0.1 degree and 0.01 MHz (``signoff sim signoff/dsm.toml ota1_ac --corner tt,ss_hot,ss_cold,ff_cold`` on the
+script before and after: phase margin 66.57 to 66.64 degrees at tt and 63.56 to 63.62 degrees at ff_cold, unity
+gain frequency 26.03 to 26.02 MHz at tt), and ota1_offset at tt read 5.87 mV 3-sigma both times.
 
 int1_sc
 -------
-
-.. image:: int1_sc_layout.png
 
 Cs1 and Ci1 are ten 0.5 pF cap_cmim units of 18.26 um, a block of 2 by 5 with Cs1's two units in the centre
 column, inside a ring of 18 dummy units whose plates are shorted and tied to VSS, so every active unit sees the
 same neighbourhood. The six transmission-gate switches stand in one row south of the array, each PMOS in its own
 well with an n-tap, with a row of substrate ties north of them. The twelve phase lines run on Metal2 south of
-the switches and never meet the summing node. x1 and the top plate leave the array to the north and cross the
-lower dummy row on TopMetal2 over the grounded dummy plates, and bot1 and v1 cross under the dummies on Metal3.
-Extraction gives 23 fF from x1 to VSS, 15 fF from x1 to v1, 4.5 fF from the top plate to x1 and 4 fF from the
-bottom plate to the top plate, which move the capacitor ratio by well under 1 %.
+the switches and never meet the summing node. x1 and the top plate run north from the switches and enter the
+array from its south side, crossing the lower dummy row on TopMetal2 over the grounded dummy plates, and bot1 and
+v1 cross under the dummies on Metal3. Extraction gives 23 fF from x1 to VSS, 15 fF from x1 to v1, 4.5 fF from the
+top plate to x1 and 4 fF from the bottom plate to the top plate, which move the capacitor ratio by well under 1 %.
 
 The leaf's row is the charge that the switches and the phases' coupling deliver per clock into the summing node
 held at VCM, divided by Cs1, with VIN, VREFP and VREFN all at VCM so that the ideal signal charge is zero
@@ -45,29 +74,117 @@ extraction reads 1/4 by construction and could not fail, whereas this charge mov
 +/- 0.5 mV is a tenth of the 5 mV DC-error row, which must also hold about 2 mV of quantization and OTA1's
 offset.
 
+int2_sc
+-------
+
+Every capacitor is built from one 0.25 pF cap_cmim unit of 12.91 um: Cs2 two units, Cr2 one and Ci2 four, in one
+row Ci2 Ci2 Cs2 Cr2 Cs2 Ci2 Ci2, so every capacitor's centroid lies on the centre column and a2 and a2 b2 track.
+The row sits inside a ring of 20 dummy units that are shorted and tied to VSS. The two halves of x2, v2 and the
+bottom plate of Cs2 are joined in the gap north of the row, on TopMetal2 and Metal4. Every plate net reaches the
+gap south of the row and crosses the lower dummy row, the top plates on TopMetal2 over it and the bottom plates on
+Metal3 under it. The eight transmission gates stand in one row with their phase lines on Metal2 south of them.
+Extraction gives 16.9 fF from x2 to VSS and 3.2 fF from x2 to the top plate, which both sit at VCM, and at most
+0.10 fF from a phase line (p2b) to x2.
+
+Its row follows int1_sc's: the charge per clock into x2 held at VCM with v1, the references and VCM all at VCM,
+referred to v1 through Cs2 (benches/int2_charge.sp). An offset of the second integrator reaches the input divided
+by the first integrator's DC gain, so its limit of +/- 2 mV is looser than int1_sc's. A run with 1 mV on v1 reads
+1.015 mV, so the bench sees Cs2 as 0.5004 pF.
+
+comp
+----
+
+Every device is a single-finger hv PCell. The input pair M2 and M3 is split into 2/2 um units in the order
+D A B B A D, and the latch pairs M4 and M5, M6 and M7, the reset devices and the buffers are mirrored about the
+pair's axis. The NMOS gates are contacted below their row and the PMOS gates above theirs, and every source and
+drain meets one channel of Metal2 tracks between the rows. The latch nodes ap, an, on, op and the buffer outputs
+onb and opb each run between grounded Metal2 shields, with both tracks of a pair of the same length, as have d and
+db. inp and inn (v2 and VCM in the core) run on Metal2 south of the pair, and clk runs on the top track of the
+channel, across the pair from them.
+
+The row is the decision time from the rising edge of clk to d or db crossing half VDDA, with the input 1 mV beyond
+the threshold found on the extraction by bisection (benches/comp_decision.sp). The sequencer takes d_lv up to
+100 ns after the rising edge of CLK, phase 1 rises up to 20 ns after clka, and the two shifters and the routes
+take a few ns, so the decision is given 50 ns. The locked comp_offset row (30 samples) in signoff/dsm.toml takes
+the extraction, so the mismatch samples run once, there.
+
+bias
+----
+
+Two NMOS rows of 5/4 um units at a 5.2 um pitch carry the beta multiplier and its outputs: D M2 M2 M1 M2 M2 D
+(B B A B B between dummies) and D M5 M5 M6 M10 M6 M5 M5 D, so the output mirrors come from the same unit as M1.
+Each row has one gate bar, joined to M1's drain by a Metal3 track over the centre unit. The rppd is folded by its
+PCell into six stripes of 12.725 um east of the rows, and the schematic gives the same length and bend count,
+since the kit's model adds 0.727 um a bend and the six stripes then simulate as the plan's 80 um. Above the NMOS
+rows, in one well, stand the start-up pull-up (five 0.45/20 um devices end to end), M12, and M3 and M4 as
+D A B B A D in 2/4 um units. The rows are the start-up of the plan's table: settling after the 1 us and 100 us
+ramps (the specification's 5 us) and ib1 within 5 to 20 uA (benches/startup.sp, the same deck as the locked
+startup row).
+
+clkgen
+------
+
+Each column holds an NMOS below a routing channel and its PMOS above, shifted east. The delay devices of each
+phase form their own group, placed between the drivers that they feed, so the delay-chain nodes stay short. Nets
+run on Metal3 tracks, which NMOS diffusions and PMOS gates reach on Metal2 and NMOS gates and PMOS diffusions on
+Metal4, so no gate stub runs beside the drain stub of its own device. The twelve phases and selects, clka, d and
+db run to the west edge on Metal3 and are labelled there as one bus. VSS and VDDA are Metal1 rails over rows of
+p-taps and n-taps. The rows are the non-overlap gap and the dead time on the extraction, with clka through a
+schematic ls_up_clk, whose edges and duty-cycle error enter the dead time (benches/clkgen_alone.sp).
+
+Level shifters
+--------------
+
+In ls_up and ls_up_clk the lv input inverter sits in an NWell on VDDD west of the thick oxide, 1.8 um from the
+NWell on VDDA (NW.b1, the spacing of wells at different potentials), and each side of the oxide edge has its own
+substrate-tie strip. The core PMOS stand over the NMOS whose drains they share. The weak pull-up is one two-finger
+PCell of 0.6/10 um, whose two fingers are M7 and M8 in series through the inner stripe, and C1 sits under it. The
+two scripts differ only in the node that carries the pull-up and C1 (nb or na) and in the output stage. ls_dn is
+two hv inverters in an NWell on VDDD under the thick oxide.
+
+The rows of ls_up and ls_up_clk are the default state with VDDD at 0 V while VDDA ramps in 1 us (the limits of
+the macro's rows shifter_no_supply_pd and shifter_no_supply_clock) and the larger of the rising and falling
+delays at VDDD 1.08 V. ls_up switches pda and rsta, and phase 2 of that clock closes the integrators half a period
+later, so 20 ns is a tenth of the half period. ls_up_clk and ls_dn lie on the decision's path to the sequencer
+with the comparator's 50 ns, and each gets 10 ns. ls_dn has no default state to hold, since its input comes from
+the comparator only while both supplies are up, so its row is the delay alone.
+
 Own rule measurement
 --------------------
 
-scripts/rules.py (``make rules``, part of ``make check``) reads each GDS flat and measures two of the kit's rules
-with its own code: the largest distance from any point of an N+ area outside an NWell to the nearest substrate
-tie (LU.b, 20 um), and the smallest space beside wide lines on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e,
-Mn.f, TM2.bR), with the number of violations. It exits non-zero on a violation and on a layout it cannot read or
-that holds no N+ area. tests/test_rules.py draws small cases that break each rule and cases that pass it.
+scripts/rules.py (``make rules``, part of ``make check``) reads each of the ten GDS flat and measures two of the
+kit's rules with its own code: the largest distance from any point of an N+ area outside an NWell to the nearest
+substrate tie (LU.b, 20 um), and the smallest space beside wide lines on Metal1 to Metal5 and TopMetal2 (M1.e,
+M1.f, Mn.e, Mn.f, TM2.bR), with the number of violations. It exits non-zero on a violation and on a layout it
+cannot read or that holds no N+ area.
+
+tests/test_rules.py draws, for every rule class, a case just inside and a case just outside each threshold: the
+width above which a line is wide (0.29 and 0.31 um on Metal1, 0.38 and 0.40 um on Metal2 to 5), each space (0.21
+and 0.23 um on Metal1, 0.23 and 0.25 um on Metal2 to 5), the 1 um run with a staggered pair, a wide line beside a
+narrow one, the 10 um very-wide width and run, TopMetal2 at 5 um width and 50 um run, LU.b at 19.5 and 20.5 um
+along a diagonal and an L-shaped N+ area whose short leg lies beside its tie while its arm reaches 24 um.
+``make mutants`` (tests/rule_mutants.py, part of ``make check``) runs those tests against 17 copies of the script,
+each with one threshold or geometry changed (the classes' widths, runs and spaces, LU.b at 16 and 24 um, LU.b
+with square growth and on areas that only touch the grown ties, wide-to-wide spacing only, the run and width
+thresholds halved). Every copy failed at least one test, 17 of 17, when it was run on this commit.
 
 Two cases that the script catches pass the kit's KLayout deck. Two 0.5 um wide Metal1 lines 0.2 um apart over a
 2 um run pass ``run_drc.py --table=metal1``, because the deck separates each metal from its own wide part with
 shielding on, so the edges that a wide line shares with its metal hide a neighbouring wide line. The same form
 is used for Mn.e, M1.f, Mn.f and TM2.bR. An N+ area whose near edge lies within 20 um of a tie and whose far
 edge lies 25 um away passes ``run_drc.py --table=latchup``, because the deck only asks that each N+ area touch
-the ties grown by 20 um. The figures of both leaves are in the README.
+the ties grown by 20 um. The figures of every leaf are in the README.
 
 Layout faults
 -------------
 
 tests/faults/ota1_pair_gates_crossed.patch gates the upper row of the input pair in the lower row's order in
 layout/ota1.py, so its M1 units take inp and its M2 units inn while their drains stay on mir and o1. LVS catches
-it in signoff/ota1.toml. tests/faults/int1_sc_phase_under_top_plate.patch
-runs a branch of p1d under the top plate's track in layout/int1_sc.py, 0.4 fF that DRC and LVS accept and that
-the charge row catches at every corner. tests/faults/ota1_cc_bypasses_rz.patch connects Cc to o1 instead of
-through Rz in both layout/ota1.py and cells/ota1.spice, so the rebuilt extraction carries it, and spec:ota1_pm in
-signoff/dsm.toml catches it.
+it in signoff/ota1.toml. tests/faults/int1_sc_phase_under_top_plate.patch runs a branch of p1d under the top
+plate's track in layout/int1_sc.py, 0.4 fF that DRC and LVS accept and that the charge row catches at every
+corner. tests/faults/ota1_cc_bypasses_rz.patch connects Cc to o1 instead of through Rz in both layout/ota1.py and
+cells/ota1.spice, so the rebuilt extraction carries it, the Miller zero returns to the right half-plane, and
+spec:ota1_pm in signoff/dsm.toml catches it (52.9 degrees at ff_cold in ``signoff sim signoff/dsm.toml ota1_ac
+--corner ff_cold`` on a patched copy). tests/faults/int2_sc_cs2_cr2_swapped.patch joins the second unit of Cs2 to
+the bottom plate of Cr2 in both layout/int2_sc.py and cells/int2_sc.spice, so Cs2 becomes 0.25 pF and Cr2 0.5 pF
+in the extraction that the model reads, and spec:sndr in signoff/dsm.toml catches it.
