@@ -40,6 +40,10 @@ build/gds/ota2.gds: layout/ota1.py layout/kit.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd cell=ota2 -rd output=$@
 
+build/gds/ls_up_clk.gds: layout/ls_up.py layout/kit.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd cell=ls_up_clk -rd output=$@
+
 build/gds/%.gds: layout/%.py layout/kit.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd output=$@

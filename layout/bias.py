@@ -50,8 +50,8 @@ class Mos:
     def centre(self, index=0):
         return self.lefts[index] + self.length / 2
 
-    def bar(self, side):
-        """Poly bar over every gate with a contact each, under a Metal1 bar; returns its centre line."""
+    def contacts(self, side):
+        """Poly bar over every gate with a contact on each; returns its centre line."""
         left, right = self.lefts[0], self.lefts[-1] + self.length
         low = self.top + 0.18 if side == "top" else self.y - 0.5
         box("GatPoly", left, low, right, low + 0.32)
@@ -59,18 +59,19 @@ class Mos:
         for index in range(self.fingers):
             x = self.centre(index)
             box("Cont", x - 0.08, middle - 0.08, x + 0.08, middle + 0.08)
-        box("Metal1", left, middle - 0.13, right, middle + 0.13)
+        return middle
+
+    def bar(self, side):
+        """Contacted poly bar under a Metal1 bar."""
+        middle = self.contacts(side)
+        box("Metal1", self.lefts[0], middle - 0.13, self.lefts[-1] + self.length, middle + 0.13)
         return middle
 
     def pads(self, side):
-        """Poly bar with one contact and a via pad on each gate's centre, so straps may cross the bar."""
-        left, right = self.lefts[0], self.lefts[-1] + self.length
-        low = self.top + 0.18 if side == "top" else self.y - 0.5
-        box("GatPoly", left, low, right, low + 0.32)
-        middle = low + 0.16
+        """Contacted poly bar with a via pad on each gate's centre, so straps may cross the bar."""
+        middle = self.contacts(side)
         for index in range(self.fingers):
             x = self.centre(index)
-            box("Cont", x - 0.08, middle - 0.08, x + 0.08, middle + 0.08)
             via("Metal1", x, middle)
             # widened to the minimum areas of Metal1 and Metal2
             for name in ("Metal1", "Metal2"):

@@ -4,7 +4,14 @@ import sys
 sys.path.insert(0, os.path.dirname(__file__))
 from kit import Leaf
 
-leaf = Leaf("ls_up")
+# ls_up pulls nb up and reads its outputs from nb, so a missing VDDD reads as power-down and reset; ls_up_clk
+# pulls na up and reads from na, so it reads as a low clock
+cell = globals().get("cell", "ls_up")
+PULLED = {"ls_up": "nb", "ls_up_clk": "na"}[cell]
+FIRST, SECOND = ("outb", "out") if cell == "ls_up" else ("out", "outb")
+SECOND_WIDTH = 1.0 if cell == "ls_up" else 0.5  # ls_up_clk's outb carries route only
+
+leaf = Leaf(cell)
 box = leaf.box
 
 # rows and routing channel
@@ -12,7 +19,7 @@ box = leaf.box
 # the Metal2 tracks between the rows on Metal1 risers and the gates reach them on Metal3.
 NTOP = 6.5
 TRACK_LOW, TRACK_PITCH = 7.3, 0.65
-TRACKS = ["VSS", "in", "inb", "na", "nb", "outb", "out", "VDDD", "VDDA"]
+TRACKS = ["VSS", "in", "inb", "na", "nb", FIRST, SECOND, "VDDD", "VDDA"]
 PBOT = TRACK_LOW + TRACK_PITCH * len(TRACKS) + 0.4
 NTAP_LOW = PBOT + 3.2
 RAIL_LOW = 0.3
@@ -121,17 +128,17 @@ nmos(CORE_B + 1.55, 4.0, 0.45, ["VSS", "nb"], "inb")  # M4
 
 # weak pull-up: M7 and M8 are the two fingers of one PCell, in series through the middle stripe
 PULL_X = 13.0
-pull = pmos(PULL_X, 0.6, 10.0, ["nb", None, "VDDA"], "VSS", ng=2)
+pull = pmos(PULL_X, 0.6, 10.0, [PULLED, None, "VDDA"], "VSS", ng=2)
 
-# output inverters
+# output inverters, read from the pulled node
 OUT_X = PULL_X + 0.3 + 2 * 10.38 + 0.8
-nmos(OUT_X, 1.0, 0.45, ["VSS", "outb"], "nb")  # M9
-pmos(OUT_X, 2.0, 0.45, ["VDDA", "outb"], "nb")  # M10
-nmos(OUT_X + 1.8, 1.0, 0.45, ["VSS", "out"], "outb")  # M11
-pmos(OUT_X + 1.8, 2.0, 0.45, ["VDDA", "out"], "outb")  # M12
+nmos(OUT_X, 1.0, 0.45, ["VSS", FIRST], PULLED)  # M9
+pmos(OUT_X, 2.0, 0.45, ["VDDA", FIRST], PULLED)  # M10
+nmos(OUT_X + 1.8, SECOND_WIDTH, 0.45, ["VSS", SECOND], FIRST)  # M11
+pmos(OUT_X + 1.8, 2 * SECOND_WIDTH, 0.45, ["VDDA", SECOND], FIRST)  # M12
 EAST = OUT_X + 1.8 + 1.13 + 1.0
 
-# C1 under the pull-up, bottom plate (nb) on Metal5 and top plate (VDDA) on TopMetal1
+# C1 under the pull-up, bottom plate (the pulled node) on Metal5 and top plate (VDDA) on TopMetal1
 CAP_X, CAP_Y = 14.6, 1.6
 leaf.place("cmim", CAP_X, CAP_Y, w="2.6u", l="2.6u")
 plate = CAP_X + 1.3
@@ -139,9 +146,9 @@ square("Via4", plate, CAP_Y - 0.3, 0.19)
 box("Metal4", plate - 0.145, CAP_Y - 0.56, plate + 0.145, CAP_Y - 0.04)
 square("Via3", plate, CAP_Y - 0.3, 0.19)
 square("Metal3", plate, CAP_Y - 0.3, 0.29)
-riser(plate, CAP_Y - 0.3, track_y("nb"))
-via2(plate, track_y("nb"))
-taps["nb"].append(plate)
+riser(plate, CAP_Y - 0.3, track_y(PULLED))
+via2(plate, track_y(PULLED))
+taps[PULLED].append(plate)
 
 top_via = CAP_X + 5.2
 box("TopMetal1", CAP_X + 1.0, CAP_Y + 0.48, top_via + 0.82, CAP_Y + 2.12)
