@@ -1,8 +1,8 @@
 Simulation time
 ===============
 
-The long whole-macro benches (modulator, dsm_dc and the timing run) simulate every analog block on transistors,
-with ota1 and int1_sc as their extractions, and co-simulate the sequencer's synthesised gate netlist
+The long whole-macro benches (modulator, dsm_dc and the timing run) simulate every analog leaf as its extraction
+with parallel fingers merged, and co-simulate the sequencer's synthesised gate netlist
 (build/dsm_seq.v with the kit's Verilog cell models) in Icarus through XSPICE d_cosim. pd_current and the
 power-up runs keep the sequencer on its 440 standard-cell transistors, because there the sequencer's own leakage
 and its behaviour with a supply missing are what the run shows.
@@ -98,6 +98,39 @@ cores of a smaller machine. The model bench takes about 25 s of CPU a corner, th
 its flow about 1 minute. The whole CI run took 31.3 minutes of wall time and 141 minutes of CPU (user 8,363 s
 and system 72 s of ``.ci/run``), so a machine of two cores needs about 72 minutes. The run of commit cc84a43
 before it took 29.5 minutes and 136 minutes of CPU, and that of commit 277c654 29.0 minutes and 128 minutes.
+
+Drawn leaves
+------------
+
+Once every leaf was drawn, the timing run was made before and after the extractions went into the macro's
+configuration, each pair side by side on this machine so that both saw the same load. "Before" is the tree of
+commit 26d83af (ota1 and int1_sc extracted, eight leaves on their schematics), and each run is
+``signoff sim signoff/dsm.toml timing --corner tt,ss_cold -j 2``, the two runs of ``make timing`` at once.
+
+============================================ ======= =================== ===================
+Netlists                                     Corner  Time points a clock CPU seconds a clock
+============================================ ======= =================== ===================
+pair 1, before                               tt      443                 2.54
+pair 1, before                               ss_cold 447                 2.57
+pair 1, ten extractions as signoff writes    tt      441                 3.19
+pair 1, ten extractions as signoff writes    ss_cold 442                 3.27
+pair 2, before                               tt      443                 2.67
+pair 2, before                               ss_cold 447                 2.66
+pair 2, ten extractions, fingers merged      tt      443                 2.21
+pair 2, ten extractions, fingers merged      ss_cold 444                 2.27
+pair 3, before                               tt      443                 2.94
+pair 3, before                               ss_cold 447                 3.32
+pair 3, final clkgen, fingers merged         tt      429                 2.53
+pair 3, final clkgen, fingers merged         ss_cold 433                 2.50
+============================================ ======= =================== ===================
+
+Pair 3 ran while six other simulations shared the cores, the others with two to four. The extractions as
+signoff writes them carry every finger and dummy as a device of its own (58 in ota1 and in ota2, 18 in their
+schematics), which cost about 26 % more CPU a time point. The macro's configuration therefore reads each leaf's
+extraction through scripts/merge_fingers.py (``make build``), which merges parallel fingers into one device
+with their widths, junction areas and perimeters summed and leaves out shorted dummies, while the wiring
+capacitance stays as extracted. The leaves' own configurations keep signoff's extraction. With the merged
+netlists a clock costs 15 to 25 % less CPU than before the leaves were drawn.
 
 A whole-macro run that ngspice stops with "timestep too small" is made once more with TMAX 5 ns and reltol=1e-4
 (doc/failures.rst), and the bench prints ``attempts``. Each bench saves only the nodes it measures (seven vectors
