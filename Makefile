@@ -13,7 +13,7 @@ LEAF_BENCHES := ota2:ota2_alone_ac int2_sc:int2_charge comp:comp_decision bias:s
 comma := ,
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all build test rules mutants check signoff pending timing crosscheck crossings seq flow sweep clean
+.PHONY: all build test rules mutants check signoff pending timing crosscheck crossings crossings-blocks seq flow sweep clean
 
 all: build
 	signoff sim signoff/dsm.toml modulator --corner $(CORNER)
@@ -108,7 +108,8 @@ sweep: build
 			--levels=-80:0:2 --out build/sweep/$$corner; \
 	done
 
-crossings: build
+# the blocks' benches alone, and then the modulator and the supply sequencing
+crossings-blocks: build
 	signoff sim crossings/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 		--out build/crossings/blocks
 	signoff sim crossings/int1_sc.toml int1_charge --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/int1_sc
@@ -116,6 +117,8 @@ crossings: build
 		signoff sim crossings/$${leaf%%:*}.toml $${leaf#*:} --corner $(CROSSINGS) -j $(JOBS) \
 			--out build/crossings/$${leaf%%:*}; \
 	done
+
+crossings: crossings-blocks
 	signoff sim crossings/crossings.toml modulator --corner ss_cold_hv,ss_hot_hv -j $(JOBS) --out build/crossings/modulator
 	signoff sim crossings/crossings.toml power_up --corner ff_hot,ss_cold --at vddd_first=0 --at ramp_us=1,100 \
 		-j $(JOBS) --out build/crossings/vdda_first

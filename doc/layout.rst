@@ -5,7 +5,8 @@ Every analog leaf is drawn by a short KLayout script under layout/ that places t
 SG13_dev) one at a time and writes out every wire, and ``make build`` writes its GDS into build/gds/. The scripts
 share layout/kit.py, which holds the layer table and a small class that places a PCell, draws a rectangle or a
 pin and returns a transistor's contact columns and gates. ota1 and ota2 come from one script (layout/ota1.py,
-``-rd cell=ota2``), since ota2 is ota1 at half the widths and Cc. The wiring between the leaves stays in
+``-rd cell=ota2``), since ota2 is ota1 at half the widths and Cc, and ls_up and ls_up_clk from
+layout/ls_up.py. The wiring between the leaves stays in
 top/dsm_core.spice with its estimated wire loads on the blocks' ports until the core is drawn whole. The phase
 lines inside int1_sc and int2_sc are part of their extractions as well, so that short piece of route is counted
 twice, which errs towards slower phases.
@@ -25,7 +26,7 @@ int1_sc          17,813     charge per clock into x1 held at VCM, input-referred
 int2_sc          12,429     charge per clock into x2 held at VCM, referred to v1             +/- 2 mV
 comp             1,204      decision time for 1 mV of overdrive                             50 ns max
 bias             2,628      settling after 1 us and 100 us VDDA ramps, and ib1              5 us max, 5 to 20 uA
-clkgen           3,461      non-overlap gap and dead time, clock through ls_up_clk          2 ns min, 20 ns max
+clkgen           3,126      non-overlap gap and dead time, clock through ls_up_clk          2 ns min, 20 ns max
 ls_up            730        output with VDDD at 0 V, and delay at VDDD 1.08 V               2.5 V min, 20 ns max
 ls_up_clk        730        output with VDDD at 0 V, and delay at VDDD 1.08 V               0.3 V max, 10 ns max
 ls_dn            85         delay from VDDA to VDDD levels                                  10 ns max
@@ -124,13 +125,22 @@ startup row).
 clkgen
 ------
 
-Each column holds an NMOS below a routing channel and its PMOS above, shifted east. The delay devices of each
-phase form their own group, placed between the drivers that they feed, so the delay-chain nodes stay short. Nets
-run on Metal3 tracks, which NMOS diffusions and PMOS gates reach on Metal2 and NMOS gates and PMOS diffusions on
-Metal4, so no gate stub runs beside the drain stub of its own device. The twelve phases and selects, clka, d and
-db run to the west edge on Metal3 and are labelled there as one bus. VSS and VDDA are Metal1 rails over rows of
-p-taps and n-taps. The rows are the non-overlap gap and the dead time on the extraction, with clka through a
-schematic ls_up_clk, whose edges and duty-cycle error enter the dead time (benches/clkgen_alone.sp).
+Each column holds an NMOS below a routing channel and its PMOS above, shifted east, and every NMOS ends at the
+channel's edge. The delay devices of each phase form their own group, placed between the drivers that they feed,
+so the delay-chain nodes stay short, and the latch's transmission gates sit between phase 1's bottom-plate
+drivers and that phase's delay devices. The channel carries only the three tracks of the internal nets on
+Metal3, which NMOS diffusions and PMOS gates reach on Metal2 and NMOS gates and PMOS diffusions on Metal4, so no
+gate stub runs beside the drain stub of its own device. The ports, and the latch outputs dl and dlb with an
+empty track beside each, run on a Metal3 bus south of the VSS rail, and the twelve phases and selects, clka, d
+and db are labelled at the west edge as one bus. VSS and VDDA are Metal1 rails over rows of p-taps and n-taps.
+The extraction gives 4 to 8 fF on each delay-chain node (e1, f1, f1b, e2, f2).
+
+The rows are the non-overlap gap and the dead time on the extraction, with clka through a schematic ls_up_clk,
+whose edges and duty-cycle error enter the dead time (benches/clkgen_alone.sp). The first drawings missed the
+dead-time row and the bottom-plate delay devices were shortened from 2 to 1.6 um (doc/failures.rst). That
+delay adds to the dead time only, so the gap stays as it was, while the delay from p1 to p1d falls to 1.46 ns
+at ff_cold (2.20 ns at tt) in the macro's bench. No row checks that delay, and the drivers were sized to
+switch their 150 fF of switch gates in about 1 ns.
 
 Level shifters
 --------------
@@ -138,8 +148,9 @@ Level shifters
 In ls_up and ls_up_clk the lv input inverter sits in an NWell on VDDD west of the thick oxide, 1.8 um from the
 NWell on VDDA (NW.b1, the spacing of wells at different potentials), and each side of the oxide edge has its own
 substrate-tie strip. The core PMOS stand over the NMOS whose drains they share. The weak pull-up is one two-finger
-PCell of 0.6/10 um, whose two fingers are M7 and M8 in series through the inner stripe, and C1 sits under it. The
-two scripts differ only in the node that carries the pull-up and C1 (nb or na) and in the output stage. ls_dn is
+PCell of 0.6/10 um, whose two fingers are M7 and M8 in series through the inner stripe, and C1 sits under it. One
+script draws both (layout/ls_up.py, ``-rd cell=ls_up_clk``), since they differ only in the node that carries the
+pull-up and C1 (nb or na) and in the output stage. ls_dn is
 two hv inverters in an NWell on VDDD under the thick oxide.
 
 The rows of ls_up and ls_up_clk are the default state with VDDD at 0 V while VDDA ramps in 1 us (the limits of
