@@ -3,9 +3,9 @@ Crossings of the ranges
 
 The four sign-off corners pair slow devices with the low supplies and fast devices with the high ones. The
 crossings below take the other pairings that the specification's ranges allow, and each block's shortest bench
-runs once at each of them. They are defined in crossings/corners.toml, which crossings/crossings.toml and
-crossings/int1_sc.toml add to the macro's and int1_sc's own configurations, and ``make crossings`` runs them
-(it runs outside CI).
+runs once at each of them. They are defined in crossings/corners.toml, which crossings/crossings.toml adds to the macro's
+configuration and crossings/NAME.toml to each drawn leaf's own, and ``make crossings`` runs them (it runs
+outside CI).
 
 ================ ======= ======= ====== ====== =========== =============================================
 Corner           Process VDDA    VDDD   Temp   Passives    Reason
@@ -22,40 +22,49 @@ ff_hot           ff      3.6 V   1.32 V 125 C  bcs         supply sequencing at 
 Blocks
 ------
 
-``signoff sim crossings/crossings.toml ota1_ac ota2_ac ota1_offset comp_offset startup clkgen_timing
-ls_up_timing --corner ss_cold_hv,ss_hot_hv,ff_hot_lv,ff_cold_lv,tt_passives_bcs,tt_passives_wcs --samples 0``,
-the first step of ``make crossings`` on commit 277c654, with OTA1 extracted and the other blocks on their
-schematics, and ``signoff sim crossings/int1_sc.toml int1_charge --corner ...`` on the extracted int1_sc.
-ota1_offset and comp_offset run without mismatch here, so they show the systematic offset only. Every row holds
-at every crossing.
+``make crossings-blocks``, the first part of ``make crossings``, on the tree of commit 2d8e185 with every leaf
+extracted: ``signoff sim crossings/crossings.toml ota1_ac ota2_ac ota1_offset comp_offset startup clkgen_timing
+ls_up_timing --corner ss_cold_hv,ss_hot_hv,ff_hot_lv,ff_cold_lv,tt_passives_bcs,tt_passives_wcs --samples 0``
+on the macro's configuration (the leaves' extractions with parallel fingers merged), then
+``signoff sim crossings/NAME.toml BENCH --corner ...`` for int1_sc and each drawn leaf on its own configuration
+and its own bench (rows marked leaf, and the charge and decision rows). ota1_offset and comp_offset run without
+mismatch here, so they show the systematic offset only. Every row holds at every crossing.
 
 ================================ =========== =========== =========== =========== =========== =========== ============
 Figure                           ss_cold_hv  ss_hot_hv   ff_hot_lv   ff_cold_lv  tt_pass_bcs tt_pass_wcs Limit
 ================================ =========== =========== =========== =========== =========== =========== ============
 OTA1 gain (dB)                   85.96       85.13       83.99       85.15       85.29       85.53       60 min
-OTA1 unity-gain frequency (MHz)  22.78       20.72       30.27       32.88       31.67       21.73       15 min
-OTA1 phase margin (deg)          69.8        69.2        63.0        63.4        63.3        69.3        55 min
-OTA2 phase margin (deg)          73.6        73.3        67.7        67.9        68.0        73.1        55 min
+OTA1 unity-gain frequency (MHz)  22.77       20.71       30.25       32.87       31.65       21.72       15 min
+OTA1 phase margin (deg)          69.8        69.3        63.0        63.4        63.4        69.3        55 min
+OTA2 phase margin (deg)          73.4        73.1        67.6        67.9        67.9        73.1        55 min
 OTA1 offset, no mismatch (mV)    0.80        1.13        1.43        1.01        1.05        0.95        \-
-Comparator offset, no mismatch   2.13        1.13        1.63        2.63        1.63        1.63        \-
-(mV)
-Bias settling, 1 us ramp (us)    0.09        0.32        0.49        0.00        0.14        0.08        5 max
+Comparator offset, no mismatch   1.63        1.63        1.63        2.13        1.63        1.63        \-
+Bias settling, 1 us ramp (us)    0.11        0.55        0.67        0.01        0.23        0.13        5 max
 Bias settling, 100 us ramp (us)  0           0           0           0           0           0           5 max
-ib1 after the ramp (uA)          8.01        11.19       14.36       10.20       11.96       8.82        5 to 20
-Non-overlap gap (ns)             3.72        5.98        6.33        3.80        4.61        4.61        2 min
-Dead time of a phase (ns)        6.74        11.32       12.27       7.20        8.76        8.86        20 max
-ls_up rise / fall delay (ns)     3.43 / 2.25 4.87 / 3.10 4.35 / 2.63 2.87 / 1.69 3.57 / 2.14 3.70 / 2.26 \-
-ls_up_clk duty-cycle error (%)   0.24        0.45        0.53        0.31        0.37        0.39        \-
+ib1 after the ramp (uA)          8.02        11.19       14.36       10.20       11.96       8.83        5 to 20
+Non-overlap gap (ns)             3.88        6.34        6.66        3.94        4.84        4.84        2 min
+Dead time of a phase (ns)        7.57        12.66       13.57       8.02        9.80        9.89        20 max
+ls_up rise / fall delay (ns)     3.81 / 2.71 5.46 / 3.96 4.89 / 3.43 3.21 / 2.19 3.99 / 2.76 4.12 / 2.87 \-
+ls_up_clk duty-cycle error (%)   0.31        0.58        0.70        0.41        0.48        0.51        \-
 ls_up output, VDDD at 0 V (V)    3.6         3.6         3.0         3.0         3.3         3.3         2.5 min
 ls_up_clk output, VDDD at 0 V    0.00        0.00        0.00        0.00        0.00        0.00        0.3 max
-(V)
-int1_sc charge per clock (mV)    0.099       -0.008      -0.026      0.022       0.042       0.057       +/- 0.5
+int1_sc charge per clock (mV)    0.106       0.030       -0.014      0.027       0.050       0.046       +/- 0.5
+OTA2 phase margin, leaf (deg)    73.4        73.1        67.7        67.9        67.9        73.1        55 min
+int2_sc charge per clock (mV)    0.207       0.071       -0.230      -0.105      0.027       0.024       +/- 2
+Comparator decision time (ns)    16.0        26.4        20.2        11.2        17.0        17.0        50 max
+clkgen gap, leaf (ns)            3.88        6.34        6.66        3.94        4.84        4.84        2 min
+clkgen dead time, leaf (ns)      7.31        12.20       12.99       7.67        9.40        9.49        20 max
+ls_up delay, leaf (ns)           3.81        5.46        4.89        3.20        3.98        4.11        20 max
+ls_up_clk delay, leaf (ns)       2.69        3.92        3.39        2.17        2.73        2.85        10 max
+ls_dn delay, leaf (ns)           2.03        2.17        1.05        0.88        1.30        1.30        10 max
 ================================ =========== =========== =========== =========== =========== =========== ============
 
 The level shifters flip at both ss points with VDDD 1.08 V against VDDA 3.6 V, the worst pair of design review
-finding R7. The delay through ls_up is longest at ss_hot_hv (4.9 ns), well inside the 20 ns of dead time the
-clock generator allows. The bias current is highest at ff_hot_lv (14.4 uA), where it also settles slowest after
-a fast ramp (0.49 us).
+finding R7. The delay through ls_up is longest at ss_hot_hv (5.5 ns), well inside the 20 ns of its own row. The
+dead time is longest at ff_hot_lv (13.6 ns in the macro's bench), where the fast devices at 125 C and 3.0 V
+still leave 6.4 ns to the 20 ns row, and the comparator decides slowest at ss_hot_hv (26.4 ns against 50 ns).
+The bias current is highest at ff_hot_lv (14.4 uA), where it also settles slowest after a fast ramp (0.67 us).
+The modulator and the supply-sequencing runs below were not repeated with the leaves drawn.
 
 Modulator at the level shifters' worst pair
 -------------------------------------------
