@@ -36,9 +36,10 @@ OFFSET_CLOCKS = 24
 OFFSET_LOADS = ["p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db", "selp", "selpb", "seln", "selnb", "x1", "v1",
                 "x2", "v2", "vin", "vcm", "vrefp", "vrefn", "ib1", "ib2", "rst", "rstb", "clka"]
 # ngspice stops now and then with "timestep too small" at a clock edge or as PD falls, depending on the sequence
-# of steps. A stopped run is made once more with a smaller TMAX and a tighter reltol, which takes another sequence
-# of steps through the same circuit.
-ATTEMPTS = ((10e-9, 2e-4), (5e-9, 1e-4))
+# of steps. The first attempt runs at the smaller TMAX and tighter reltol that have carried every stopped run
+# through, since a stop late in the run costs a whole second run. A stopped run is made once more with the
+# looser settings, which take another sequence of steps through the same circuit.
+ATTEMPTS = ((5e-9, 1e-4), (10e-9, 2e-4))
 OPTIONS = "reltol=2e-4"
 # Any XSPICE device makes ngspice cut trtol from its default of 7 to 1 for the whole circuit, which nearly doubles
 # the time points. The bridges' outputs are ramps placed by their own breakpoints and need no truncation-error

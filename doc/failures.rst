@@ -363,3 +363,16 @@ leaves on their schematics, run beside them. OTA2's phase margin moved by less t
 and OTA1's by 0.05 degree (``signoff sim`` of ota1_ac and ota2_ac at tt and ff_cold on both netlists). A
 change of a leaf's schematic must be followed by ``make build``, because ``signoff sim`` reads the merged netlist
 as it is and refuses one that no longer matches the schematic.
+
+Late step-size stop of the modulator run at tt
+----------------------------------------------
+
+In the first CI run with every leaf extracted (``bash .ci/run`` on commit 2d8e185), the modulator run at tt
+stopped with "timestep too small" at 111.55 us, 89 % of the way through, and dsm_dc at -0.5 of full scale at
+37.33 us, both about 29 ns after a rising CLK edge, while the comparator decides and the decision crosses into
+the sequencer. ngspice recorded no cause. The second attempt (TMAX 5 ns, reltol=1e-4) of each ran through, but
+the tt run took 2,027 s of CPU in all against 905 to 989 s at the other corners, and CI took 38.1 minutes
+against its aim of 30. A stop costs as much CPU as the simulated time it reaches, so every whole-macro run now
+starts with TMAX 5 ns and reltol=1e-4, the settings that have carried every stopped run through, which cost about
+a quarter more CPU a run (the second attempt at tt took about 1,180 s, the stopped first about 850 s). A run that
+still stops is made once more with TMAX 10 ns and reltol=2e-4.

@@ -132,8 +132,9 @@ with their widths, junction areas and perimeters summed and leaves out shorted d
 capacitance stays as extracted. The leaves' own configurations keep signoff's extraction. With the merged
 netlists a clock costs 15 to 25 % less CPU than before the leaves were drawn.
 
-A whole-macro run that ngspice stops with "timestep too small" is made once more with TMAX 5 ns and reltol=1e-4
-(doc/failures.rst), and the bench prints ``attempts``. Each bench saves only the nodes it measures (seven vectors
+A whole-macro run starts with TMAX 5 ns and reltol=1e-4, and one that ngspice stops with "timestep too small" is
+made once more with TMAX 10 ns and reltol=2e-4, which takes another sequence of steps (doc/failures.rst). The
+bench prints ``attempts``. The timing run takes the first attempt's settings. Each bench saves only the nodes it measures (seven vectors
 for the modulator and dsm_dc).
 
 History
