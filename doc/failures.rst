@@ -374,5 +374,6 @@ the sequencer. ngspice recorded no cause. The second attempt (TMAX 5 ns, reltol=
 the tt run took 2,027 s of CPU in all against 905 to 989 s at the other corners, and CI took 38.1 minutes
 against its aim of 30. A stop costs as much CPU as the simulated time it reaches, so every whole-macro run now
 starts with TMAX 5 ns and reltol=1e-4, the settings that have carried every stopped run through, which cost about
-a quarter more CPU a run (the second attempt at tt took about 1,180 s, the stopped first about 850 s). A run that
-still stops is made once more with TMAX 10 ns and reltol=2e-4.
+a quarter more CPU a run. That share is estimated, since the bench counts both attempts together: at the 950 s
+a run of the other corners, the 89 % that the first attempt at tt reached took about 850 s, which leaves about
+1,180 s for the second. A run that still stops is made once more with TMAX 10 ns and reltol=2e-4.
