@@ -49,7 +49,7 @@ build/gds/%.gds: layout/%.py layout/kit.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd output=$@
 
 # the macro's benches simulate each leaf's extraction with its parallel fingers merged
-build/merged/%.spice: build/gds/%.gds scripts/merge_fingers.py
+build/merged/%.spice: build/gds/%.gds cells/%.spice scripts/merge_fingers.py
 	mkdir -p build/merged
 	signoff extract signoff/$*.toml $* > /dev/null
 	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@

@@ -74,8 +74,8 @@ Electrical characteristics
 Typical is tt (3.3 V, 1.2 V, 27 C). Min and max are taken over the four sign-off corners tt, ss_hot (3.0 V,
 1.08 V, 125 C, wcs passives), ss_cold (3.0 V, 1.08 V, -40 C, wcs) and ff_cold (3.6 V, 1.32 V, -40 C, bcs). The
 source column says whether a figure comes from the model, the schematic or an extracted layout. "Extracted"
-means that OTA1 and int1_sc are their extracted layouts and every other block its schematic with estimated wire
-loads. Every figure comes from the final CI run named in the README (``signoff run signoff/dsm.toml``) unless it
+means that every analog leaf is its extracted layout, with parallel fingers merged in the macro's benches, and
+the routes between the leaves are estimated wire loads. Every figure comes from the final CI run named in the README (``signoff run signoff/dsm.toml``) unless it
 names another run.
 
 .. list-table::
@@ -90,9 +90,9 @@ names another run.
      - Unit
      - Source, bench
    * - SNDR, -6 dBFS, 1 kHz, 10 kHz band
-     - 80.1
-     - 81.1
-     - 81.7
+     - 80.0
+     - 81.2
+     - 81.6
      - 78 min
      - dB
      - model with extracted block figures, model
@@ -113,27 +113,27 @@ names another run.
    * - Tone of a -6 dBFS 10 kHz sine
      - -6.02
      - -6.02
-     - -6.01
+     - -6.02
      - -6.3 to -5.7
      - dBFS
      - transistors, extracted, modulator
    * - DC error at +/- half scale
      -
-     - 1.19
+     - 1.28
      -
      - 5 max
      - mV
      - transistors, extracted, dsm_dc
    * - Model against transistors, peak swing of v1
-     - 0.03
-     - 0.03
-     - 0.37
+     - 0.07
+     - 0.14
+     - 0.19
      - 10 max
      - %
      - model replay against transistors, modulator
    * - Active power, both supplies
      -
-     - 1.13
+     - 1.15
      -
      - 2.0 max
      - mW
@@ -141,7 +141,7 @@ names another run.
    * - Power-down current on VDDA, 3.6 V, 125 C, ff
      -
      -
-     - 0.018
+     - 0.017
      - 2 max
      - uA
      - transistors, schematic and extracted, pd_current
@@ -153,15 +153,15 @@ names another run.
      - uA
      - transistors, pd_current
    * - Wake-up of the bias after PD falls
-     - 0.41
-     - 0.48
-     - 0.76
+     - 0.50
+     - 0.62
+     - 0.81
      - 5 max
      - us
      - transistors, extracted, modulator
    * - Wake-up of OTA1 after PD falls
      - 0.58
-     - 0.58
+     - 0.98
      - 0.98
      - 5 max
      - us
@@ -196,28 +196,28 @@ names another run.
      - extracted, ota1_ac
    * - OTA2 phase margin, 1 pF
      - 68.0
-     - 70.8
-     - 73.4
+     - 70.7
+     - 73.2
      - 55 min
      - deg
-     - schematic, ota2_ac
+     - extracted, ota2_ac
    * - OTA1 offset, mean +/- 3 sigma, 30 samples
-     - -2.85
+     - -3.81
      -
-     - 5.87
+     - 5.23
      - +/- 10
      - mV
      - extracted, ota1_offset at tt
    * - Comparator offset, mean +/- 3 sigma, 30 samples
-     - -9.77
+     - -11.55
      -
-     - 14.19
+     - 13.10
      - +/- 30
      - mV
-     - schematic, comp_offset at tt
+     - extracted, comp_offset at tt
    * - OTA1 input noise, white floor
-     - 10.0
-     - 12.4
+     - 10.1
+     - 12.5
      - 15.8
      -
      - nV/sqrt(Hz)
@@ -243,7 +243,7 @@ an edge. DOUT carries the decision of each clock from the following falling edge
 
     CLK    _|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_|‾|_
     PD     ‾‾‾‾‾\_______________ ... ____________________
-    bias          settles within 0.76 us
+    bias          settles within 0.81 us
     clka   _____________|‾|_|‾|_ ... _|‾|_|‾|_|‾|_|‾|_     from the 3rd rising edge
     rst    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾\_______________ on the 32nd rising edge
     READY  _____________________ ... ______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
@@ -280,20 +280,20 @@ printed by the model bench beside its budget line.
 Term, dB below the tone     tt      ss_hot  ss_cold ff_cold budget line
 =========================== ======= ======= ======= ======= ===========
 switch kT/C, 2 kT/Cs1       90.4    89.6    91.9    91.0    89.1
-OTA1 white, folded          86.8    85.5    88.3    88.0    90.1
+OTA1 white, folded          86.5    85.2    88.1    87.7    90.1
 OTA1 flicker                87.6    85.7    88.5    89.2    89.3
-SNDR (dB)                   81.1    80.1    81.6    81.7    78 min
+SNDR (dB)                   81.2    80.0    81.4    81.6    78 min
 =========================== ======= ======= ======= ======= ===========
 
 OTA1's two lines miss their budget lines at every corner, because its input noise rises above 1 MHz as the
 second stage adds and the integrator samples it over about 25 MHz, and its flicker is higher than planned. The
-SNDR row still holds with 2.1 dB to spare at ss_hot (doc/failures.rst).
+SNDR row still holds with 2.0 dB to spare at ss_hot (doc/failures.rst).
 
 .. image:: model_spectrum.png
 
 Output spectrum of the model at ss_hot, the corner of the lowest SNDR, from the bitstream of
-``signoff sim signoff/dsm.toml model --corner ss_hot,ss_cold,ff_cold`` on the working tree that became commit cc84a43 (the same
-80.1 dB as the final CI run): 74,240 bits, window-weighted mean removed, Hann window, 0 dBFS being the peak bin of
+``signoff sim signoff/dsm.toml model --corner ss_hot,ss_cold,ff_cold`` on the working tree that became commit cc84a43 (80.1 dB,
+before every leaf was drawn, against 80.0 dB in the final CI run): 74,240 bits, window-weighted mean removed, Hann window, 0 dBFS being the peak bin of
 a full-scale sine. Drawn by scripts/datasheet_plots.py.
 
 .. image:: sndr_level.png
@@ -320,19 +320,26 @@ ff 125 C and ss -40 C holds power-down with VDDD missing (doc/crossings.rst).
 Drawn leaves
 ------------
 
+Every analog leaf is drawn with the kit's own PCells, passes the kit's DRC deck and LVS, and holds its own rows
+on its extraction in a configuration of its own (doc/layout.rst). The macro's benches simulate all ten
+extractions.
+
 ============ =========== ==================================================================================
 Leaf         Area (um2)  Contents
 ============ =========== ==================================================================================
-ota1         4,210   OTA1 with Cc and Rz and its bias mirror, common-centroid input pair between dummies
-int1_sc      17,813   Cs1 and Ci1 as ten 0.5 pF units in a common-centroid array, switches, reset switch
+ota1         4,210       OTA1 with Cc, Rz and its bias mirror, common-centroid input pair between dummies
+ota2         2,731       OTA2, the same plan at half the widths and Cc
+int1_sc      17,813      Cs1 and Ci1 as ten 0.5 pF units in a common-centroid array, switches, reset switch
+int2_sc      12,429      Cs2, Cr2 and Ci2 as seven 0.25 pF units in a symmetric row inside dummies, switches
+comp         1,204       StrongARM latch with its pair ABBA between dummies, buffers, SR latch
+bias         2,628       beta multiplier in one row of units (B B A B B), folded rppd, start-up, clamps
+clkgen       3,126       non-overlapping phase generator with its delay groups beside their drivers
+ls_up        730         VDDD to VDDA shifter for pda and rsta, lv inverter in a VDDD well
+ls_up_clk    730         the same for the analog clock
+ls_dn        85          VDDA to VDDD shifter for the decision
 ============ =========== ==================================================================================
 
-Both pass the kit's DRC deck and LVS, and their extractions are simulated in every bench that uses them
-(doc/layout.rst).
-
-.. image:: ota1_layout.png
-
-.. image:: int1_sc_layout.png
+.. image:: leaves_layout.png
 
 Sequencer
 ---------
@@ -361,8 +368,9 @@ Not verified
   OTA2's noise, comparator hysteresis and metastability, clock jitter, reference settling and non-linearity of
   capacitors and switches (doc/model.rst).
 - OTA1's noise is an estimate from ``.noise``. No periodic noise analysis was run.
-- Only ota1 and int1_sc are drawn. Every other block is a schematic with estimated wire loads, and the
-  sequencer's routed layout is not placed into the macro. No DRC or LVS of the whole macro was run.
+- Every analog leaf is drawn, but the core and the macro are not drawn whole: the routes between the leaves
+  are estimated wire loads, and the sequencer's routed layout is not placed into the macro. No DRC or LVS of
+  the whole macro was run.
 - Mismatch was run on OTA1's and the comparator's offsets only (30 fixed-seed samples at tt).
 - The whole-macro runs co-simulate the sequencer's gate netlist; its transistors run in pd_current, the power-up
   runs and the sequencer's share of active power.

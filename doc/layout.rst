@@ -177,7 +177,7 @@ along a diagonal and an L-shaped N+ area whose short leg lies beside its tie whi
 ``make mutants`` (tests/rule_mutants.py, part of ``make check``) runs those tests against 17 copies of the script,
 each with one threshold or geometry changed (the classes' widths, runs and spaces, LU.b at 16 and 24 um, LU.b
 with square growth and on areas that only touch the grown ties, wide-to-wide spacing only, the run and width
-thresholds halved). Every copy failed at least one test, 17 of 17, when it was run on this commit.
+thresholds halved). In the final CI run every copy failed at least one test (17 of 17).
 
 Two cases that the script catches pass the kit's KLayout deck. Two 0.5 um wide Metal1 lines 0.2 um apart over a
 2 um run pass ``run_drc.py --table=metal1``, because the deck separates each metal from its own wide part with

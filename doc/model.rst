@@ -102,25 +102,25 @@ every low bin, and the ideal loop over a record whose v1 changes by 0.375 V read
 Results
 -------
 
-The model bench in the final CI run (``signoff run signoff/dsm.toml`` on commit 5cfbb42), block figures from the
-extracted OTA1 and int1_sc and the other blocks' schematics. ``signoff sim signoff/dsm.toml model --corner
+The model bench in the final CI run (``signoff run signoff/dsm.toml`` on commit 2c2e82c), block figures from the
+extractions of every leaf with parallel fingers merged. ``signoff sim signoff/dsm.toml model --corner
 CORNER`` repeats a column. Each OTA1 noise term is an estimate from ``.noise``.
 
 =========================== ======= ======= ======= ======= ===========
 Figure                      tt      ss_hot  ss_cold ff_cold budget
 =========================== ======= ======= ======= ======= ===========
-sndr_db                     81.1    80.1    81.6    81.7    78 min
+sndr_db                     81.2    80.0    81.4    81.6    78 min
 switch kT/C below the tone  90.4    89.6    91.9    91.0    89.1
-OTA1 white, folded          86.8    85.5    88.3    88.0    90.1
+OTA1 white, folded          86.5    85.2    88.1    87.7    90.1
 OTA1 flicker                87.6    85.7    88.5    89.2    89.3
-ota1_folded_nv              24.1    31.8    21.9    18.4
-ota1_white_nv (floor)       12.4    15.8    11.5    10.0
+ota1_folded_nv              25.0    33.0    22.6    19.1
+ota1_white_nv (floor)       12.5    15.8    11.6    10.1
 ota1_flicker_uv             11.1    13.8    10.0    9.3
-ota1_slew_v_us              19.4    17.6    13.7    22.2
+ota1_slew_v_us              19.5    17.6    13.8    22.2
 =========================== ======= ======= ======= ======= ===========
 
-Both OTA1 lines miss their budget lines at every corner, by up to 4.6 dB at ss_hot, and the SNDR row still
-holds with 2.1 dB to spare there. The ideal loop alone reads 84.3 dB. doc/failures.rst keeps
+Both OTA1 lines miss their budget lines at every corner, by up to 4.9 dB at ss_hot, and the SNDR row still
+holds with 2.0 dB to spare there. The ideal loop alone reads 84.3 dB. doc/failures.rst keeps
 the cause.
 
 Agreement with the transistors
@@ -137,13 +137,13 @@ for comparison only, ``fitted_offset_mv``, the offset that a least-squares fit o
 =========================== ======= ======= ======= ======= ===========
 Figure, final CI run        tt      ss_hot  ss_cold ff_cold limit
 =========================== ======= ======= ======= ======= ===========
-swing_error_pct             0.03    0.22    0.11    0.37    10 max
-swing1_v, transistors (V)   0.457   0.434   0.443   0.470
-effective_offset_mv         1.169   1.300   0.961   1.182
-fitted_offset_mv            1.191   1.308   0.971   1.233
+swing_error_pct             0.14    0.19    0.07    0.12    10 max
+swing1_v, transistors (V)   0.456   0.452   0.487   0.475
+effective_offset_mv         1.214   1.319   0.991   1.215
+fitted_offset_mv            1.228   1.336   1.023   1.244
 =========================== ======= ======= ======= ======= ===========
 
-The short run's offset lies within 0.06 mV of the fitted one, well inside the 0.3 mV that the replay needs over
+The short run's offset lies within 0.04 mV of the fitted one, well inside the 0.3 mV that the replay needs over
 256 clocks.
 
 Not modelled

@@ -88,16 +88,21 @@ tt         443                 2.89                TSTEP 1 ns, TMAX 10 ns, gear,
 ss_cold    447                 3.02                the same
 ========== =================== =================== ============================================
 
-In the final CI run (``bash .ci/run`` on commit 5cfbb42, eight cores, every whole-macro run in parallel) a
-modulator run of 321.5 clocks took 1,136 to 1,196 s of CPU in ngspice (3.5 to 3.7 s a clock, the power-down
-clocks included), the sequencer's transistor deck at tt 76 s more, and the agreement figure about 100 s more at
-each corner (the block runs and the 24-clock effective-offset run of the first integrator, 88 to 91 s). At
-ff_cold the first attempt stopped as PD fell and the second, with TMAX 5 ns and reltol=1e-4, took 1,556 s. The
-bench minutes are 60 for the modulator and for dsm_dc, which leaves room for a second attempt and for the slower
-cores of a smaller machine. The model bench takes about 25 s of CPU a corner, the sequencer's testbench 3 s and
-its flow about 1 minute. The whole CI run took 31.3 minutes of wall time and 141 minutes of CPU (user 8,363 s
-and system 72 s of ``.ci/run``), so a machine of two cores needs about 72 minutes. The run of commit cc84a43
-before it took 29.5 minutes and 136 minutes of CPU, and that of commit 277c654 29.0 minutes and 128 minutes.
+In the final CI run (``bash .ci/run`` on commit 2c2e82c, eight cores, the macro's configuration on six and the
+leaves' configurations beside it on two) a modulator run of 321.5 clocks on the merged extractions took 1,243
+to 1,353 s of CPU in ngspice at TMAX 5 ns and reltol=1e-4 (3.9 to 4.2 s a clock, the power-down clocks
+included), each in one attempt, the sequencer's transistor deck at tt 73 s more, and the effective-offset run of
+the agreement figure 62 to 69 s. The bench minutes are 60 for the modulator and for dsm_dc, which leaves room
+for a second attempt and for the slower cores of a smaller machine. The model bench takes about 25 s of CPU a
+corner, the sequencer's testbench 3 s and its flow about 1 minute. The whole CI run took 26.1 minutes of wall
+time and 156 minutes of CPU (user 9,252 s and system 113 s of ``.ci/run``), so a machine of two cores needs
+about 80 minutes.
+
+The CI run of commit 2d8e185 before it started the whole-macro runs at TMAX 10 ns and reltol=2e-4. Its modulator
+runs took 905 to 989 s where they ran through, but the one at tt stopped at 111.6 us and took 2,027 s with its
+second attempt, and the run took 38.1 minutes and 144 minutes of CPU (user 8,561 s and system 104 s). The CI
+runs before the leaves were drawn took 31.3 minutes and 141 minutes of CPU (commit 5cfbb42), 29.5 and 136
+(cc84a43) and 29.0 and 128 (277c654).
 
 Drawn leaves
 ------------
@@ -124,7 +129,10 @@ pair 3, final clkgen, fingers merged         tt      429                 2.53
 pair 3, final clkgen, fingers merged         ss_cold 433                 2.50
 ============================================ ======= =================== ===================
 
-Pair 3 ran while six other simulations shared the cores, the others with two to four. The extractions as
+All three pairs ran at the first attempt's settings of the time, TMAX 10 ns and reltol=2e-4. With the present
+first attempt (TMAX 5 ns, reltol=1e-4), ``make timing`` on commit 2c2e82c, run alone on the machine, took 569
+points and 2.55 s of CPU a clock at tt and 572 points and 2.70 s at ss_cold. Pair 3 ran while
+six other simulations shared the cores, the others with two to four. The extractions as
 signoff writes them carry every finger and dummy as a device of its own (58 in ota1 and in ota2, 18 in their
 schematics), which cost about 26 % more CPU a time point. The macro's configuration therefore reads each leaf's
 extraction through scripts/merge_fingers.py (``make build``), which merges parallel fingers into one device
