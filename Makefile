@@ -36,17 +36,22 @@ build/dsm_seq.spice: build/dsm_seq.json scripts/netlist.py signoff/dsm.toml
 	$(PYTHON) scripts/netlist.py build/dsm_seq.json $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
 		--bench-cells signoff/dsm.toml modulator timing dsm_dc crosscheck
 
-build/gds/ota2.gds: layout/ota1.py layout/kit.py
+# The kit's PCell library writes its modules to TMPDIR under fixed names at start-up and deletes them, so a
+# KLayout started beside another can lose them. Each drawing gets a TMPDIR of its own.
+define draw
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd cell=ota2 -rd output=$@
+	scratch=$$(mktemp -d); TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< $(1) -rd output=$@; \
+		status=$$?; rm -rf $$scratch; exit $$status
+endef
+
+build/gds/ota2.gds: layout/ota1.py layout/kit.py
+	$(call draw,-rd cell=ota2)
 
 build/gds/ls_up_clk.gds: layout/ls_up.py layout/kit.py
-	mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd cell=ls_up_clk -rd output=$@
+	$(call draw,-rd cell=ls_up_clk)
 
 build/gds/%.gds: layout/%.py layout/kit.py
-	mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd output=$@
+	$(call draw)
 
 # the macro's benches simulate each leaf's extraction with its parallel fingers merged
 build/merged/%.spice: build/gds/%.gds cells/%.spice scripts/merge_fingers.py

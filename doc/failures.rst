@@ -377,3 +377,13 @@ starts with TMAX 5 ns and reltol=1e-4, the settings that have carried every stop
 a quarter more CPU a run. That share is estimated, since the bench counts both attempts together: at the 950 s
 a run of the other corners, the 89 % that the first attempt at tt reached took about 850 s, which leaves about
 1,180 s for the second. A run that still stops is made once more with TMAX 10 ns and reltol=2e-4.
+
+Drawings lost the kit's PCell modules
+-------------------------------------
+
+In the CI run of commit c397618 the build of the int2_sc model fault failed with "No such file or directory:
+'/tmp/via_stack_code_pre.py'", so the fault counted as not caught and dsm.toml ended SIGNOFF FAIL. At start-up
+the kit's PCell library writes each preprocessed module to TMPDIR under a fixed name, loads it and deletes it,
+and the fault's KLayout started while another KLayout was starting beside it: the leaves' configurations and the
+other fault builds now run alongside the macro's configuration. Every drawing now runs KLayout with a TMPDIR of
+its own, made and removed by the Makefile's rule.
