@@ -384,6 +384,7 @@ Drawings lost the kit's PCell modules
 In the CI run of commit c397618 the build of the int2_sc model fault failed with "No such file or directory:
 '/tmp/via_stack_code_pre.py'", so the fault counted as not caught and dsm.toml ended SIGNOFF FAIL. At start-up
 the kit's PCell library writes each preprocessed module to TMPDIR under a fixed name, loads it and deletes it,
-and the fault's KLayout started while another KLayout was starting beside it: the leaves' configurations and the
-other fault builds now run alongside the macro's configuration. Every drawing now runs KLayout with a TMPDIR of
+and signoff builds the faults of a configuration side by side. The int2_sc fault now redraws its leaf, so its
+KLayout could start beside the one that redraws ota1 for the compensation fault, and one of them deleted the
+other's module. The earlier CI runs of the same faults passed by the order of their start-ups. Every drawing now runs KLayout with a TMPDIR of
 its own, made and removed by the Makefile's rule.
