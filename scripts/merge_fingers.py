@@ -43,7 +43,7 @@ def merge(lines):
     counts the fingers. A MOS whose four terminals, or a two-terminal device whose two, lie on one net is a
     shorted dummy and carries nothing.
     """
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     for line in lines:
         if not line.startswith(("X", "x")):
             out.append(line)
@@ -62,7 +62,6 @@ def merge(lines):
         if key not in groups:
             groups[key] = {"name": name, "drain": drain, "source": source, "count": 0, "w": 0.0,
                            "area": {}, "perimeter": {}}
-            order.append(key)
             out.append(key)
         group = groups[key]
         group["count"] += 1

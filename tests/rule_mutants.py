@@ -42,7 +42,7 @@ def run_tests(script):
 
 def main():
     source = SCRIPT.read_text()
-    caught, missed, broken = [], [], []
+    verdicts = {"caught": [], "missed": [], "error": []}
     with tempfile.TemporaryDirectory() as folder:
         copy = Path(folder) / "rules.py"
         shutil.copy(SCRIPT, copy)
@@ -51,23 +51,20 @@ def main():
             return 2
         for name, old, new in MUTANTS:
             if old not in source:
-                broken.append(name)
+                verdicts["error"].append(name)
                 print(f"{name}: text not found in scripts/rules.py", file=sys.stderr)
                 continue
             copy.write_text(source.replace(old, new))
             status = run_tests(copy)
-            if status == 1:
-                caught.append(name)
-            elif status == 0:
-                missed.append(name)
-            else:
-                broken.append(name)
+            verdict = {1: "caught", 0: "missed"}.get(status, "error")
+            if verdict == "error":
                 print(f"{name}: pytest exit {status}", file=sys.stderr)
-            print(f"{name}: {'caught' if status == 1 else 'missed' if status == 0 else 'error'}")
+            verdicts[verdict].append(name)
+            print(f"{name}: {verdict}")
 
-    print(f"rule_mutants_caught = {len(caught)}")
-    print(f"rule_mutants_missed = {len(missed)}")
-    return 2 if broken else 0
+    print(f"rule_mutants_caught = {len(verdicts['caught'])}")
+    print(f"rule_mutants_missed = {len(verdicts['missed'])}")
+    return 2 if verdicts["error"] else 0
 
 
 if __name__ == "__main__":
