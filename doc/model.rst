@@ -102,7 +102,7 @@ every low bin, and the ideal loop over a record whose v1 changes by 0.375 V read
 Results
 -------
 
-The model bench in the final CI run (``signoff run signoff/dsm.toml`` on commit 8f6e5cd), block figures from the
+The model bench in the final CI run (``signoff run signoff/dsm.toml`` on commit 3bd26bd), block figures from the
 extractions of every leaf with parallel fingers merged. ``signoff sim signoff/dsm.toml model --corner
 CORNER`` repeats a column. Each OTA1 noise term is an estimate from ``.noise``.
 

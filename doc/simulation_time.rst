@@ -88,16 +88,16 @@ tt         443                 2.89                TSTEP 1 ns, TMAX 10 ns, gear,
 ss_cold    447                 3.02                the same
 ========== =================== =================== ============================================
 
-In the final CI run (``bash .ci/run`` on commit 8f6e5cd, eight cores, the macro's configuration on six and the
-leaves' configurations beside it on two) a modulator run of 321.5 clocks on the merged extractions took 1,033
-to 1,134 s of CPU in ngspice at TMAX 5 ns and reltol=1e-4 (3.2 to 3.5 s a clock, the power-down clocks
-included), each in one attempt, the sequencer's transistor deck at tt 64 s more, and the effective-offset run of
-the agreement figure 60 to 63 s. The bench minutes are 60 for the modulator and for dsm_dc, which leaves room
+In the final CI run (``bash .ci/run`` on commit 3bd26bd, eight cores, the macro's configuration on six and the
+leaves' configurations beside it on two) a modulator run of 321.5 clocks on the merged extractions took 1,096
+to 1,185 s of CPU in ngspice at TMAX 5 ns and reltol=1e-4 (3.4 to 3.7 s a clock, the power-down clocks
+included), each in one attempt, the sequencer's transistor deck at tt 70 s more, and the effective-offset run of
+the agreement figure 61 to 63 s. The bench minutes are 60 for the modulator and for dsm_dc, which leaves room
 for a second attempt and for the slower cores of a smaller machine. The model bench takes about 25 s of CPU a
-corner, the sequencer's testbench 3 s and its flow about 1 minute. The whole CI run took 22.0 minutes of wall
-time and 130 minutes of CPU (user 7,673 s and system 102 s of ``.ci/run``), so a machine of two cores needs
-about 65 minutes. The run of commit 2c2e82c gave the same figures in 26.1 minutes and 156 minutes of CPU (its
-modulator runs 1,243 to 1,353 s), which shows how far the CPU of one run moves from one CI run to the next.
+corner, the sequencer's testbench 3 s and its flow about 1 minute. The whole CI run took 22.9 minutes of wall
+time and 135 minutes of CPU (user 7,997 s and system 103 s of ``.ci/run``), so a machine of two cores needs
+about 68 minutes. The runs of commits 8f6e5cd and 2c2e82c gave the same figures in 22.0 and 26.1 minutes and
+130 and 156 minutes of CPU (their modulator runs 1,033 to 1,134 s and 1,243 to 1,353 s), which shows how far the CPU of one run moves from one CI run to the next.
 
 The CI run of commit 2d8e185 before it started the whole-macro runs at TMAX 10 ns and reltol=2e-4. Its modulator
 runs took 905 to 989 s where they ran through, but the one at tt stopped at 111.6 us and took 2,027 s with its

@@ -27,7 +27,7 @@ of the macro simulates their extractions (doc/layout.rst).
 
 ## Results
 
-Every figure below comes from the final CI run of commit 8f6e5cd: `bash .ci/run` in a fresh clone with an empty
+Every figure below comes from the final CI run of commit 3bd26bd: `bash .ci/run` in a fresh clone with an empty
 HOME, whose `make check` runs `signoff run` on signoff/dsm.toml and on each leaf's own configuration
 (signoff/NAME.toml) at the corners of each column. One figure at one corner is repeated by `signoff sim
 signoff/CONFIG.toml BENCH --corner CORNER`. Every analog leaf is simulated from its extracted layout: the leaves'
@@ -105,17 +105,18 @@ int1_sc's top plate; the second unit of Cs2 joined to Cr2 in int2_sc's layout an
 model to 68.4 to 69.0 dB; and a reset count in the sequencer that ends one edge early) are caught. The
 crossings of the ranges are recorded in doc/crossings.rst and the power-up runs in doc/power_up.rst.
 
-The CI run took 22.0 minutes on this machine of eight cores and 130 minutes of CPU (user 7,673 s and system
-102 s of the whole `.ci/run`), so a machine of two cores needs about 65 minutes. The four modulator runs take
-most of it (1,033 to 1,134 s of CPU each in ngspice at TMAX 5 ns and reltol=1e-4, each in one attempt, and 60 to
+The CI run took 22.9 minutes on this machine of eight cores and 135 minutes of CPU (user 7,997 s and system
+103 s of the whole `.ci/run`), so a machine of two cores needs about 68 minutes. The four modulator runs take
+most of it (1,096 to 1,185 s of CPU each in ngspice at TMAX 5 ns and reltol=1e-4, each in one attempt, and 61 to
 63 s more for the effective-offset run of the agreement figure). The leaves' configurations run beside the
 macro's on two cores and end before it.
 
-Three CI runs came before it in this work. That of commit 2d8e185, whose whole-macro runs started at TMAX 10 ns
+Four CI runs came before it in this work. That of commit 2d8e185, whose whole-macro runs started at TMAX 10 ns
 and reltol=2e-4, passed in 38.1 minutes and 144 minutes of CPU, because its modulator run at tt stopped at
 111.6 us and was made again, as was dsm_dc at -0.5 of full scale. That of commit 2c2e82c gave the same figures as
 the final run in 26.1 minutes and 156 minutes of CPU. That of commit c397618 failed, because one fault's drawing
-lost the kit's PCell modules to another KLayout started beside it (doc/failures.rst).
+lost the kit's PCell modules to another KLayout started beside it (doc/failures.rst). That of commit 8f6e5cd
+gave the same figures in 22.0 minutes and 130 minutes of CPU.
 
 ## Macro ports
 
