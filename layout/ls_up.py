@@ -25,12 +25,13 @@ NTAP_LOW = PBOT + 3.2
 RAIL_LOW = 0.3
 
 # domains: the lv devices west of the thick oxide in a well on VDDD, the hv devices east of it in a well
-# on VDDA; the wells are 1.8 um apart (NW.b1, wells on different nets)
+# on VDDA; the wells stand 2.3 um apart, 0.5 um beyond NW.b1 (wells on different nets), since the kit's deck
+# sees both wells as one net and cannot check that rule here
 WEST = 0.6
-LV_X = 2.4
-LV_WELL_EAST = 3.62
+LV_X = 1.9
+LV_WELL_EAST = 3.12
 TGO_WEST = 4.2
-HV_WELL_WEST = LV_WELL_EAST + 1.8
+HV_WELL_WEST = LV_WELL_EAST + 2.3
 
 
 def track_y(net):

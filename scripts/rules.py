@@ -7,11 +7,15 @@ import klayout.db as db
 
 # sg13g2 layer map
 ACTIV = (1, 0)
+CONT = (6, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 IND = (27, 0)
 NWELL = (31, 0)
 PWELL_BLOCK = (46, 21)
+# metals and cuts from Metal1 up, in stacking order
+STACK = [(8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0),
+         (125, 0), (126, 0), (133, 0), (134, 0)]
 METALS = {
     "metal1": (8, 0),
     "metal2": (10, 0),
@@ -39,6 +43,9 @@ WIDE_RULES = [
     ("metal5", "very_wide", "M5.f", 10.0, 10.0, 0.6),
     ("topmetal2", "wide", "TM2.bR", 5.0, 50.0, 5.0),
 ]
+
+# NW.b1, SG13G2 Layout Rules 5.2 NWell: space between wells on different nets
+NW_B1_UM = 1.8
 
 # spaces up to this multiple of the limit count towards the smallest space
 SEARCH_FACTOR = 4
@@ -131,6 +138,49 @@ def wide_pairs(layout, cell, layer, width, run, window):
                                   None, run + 1, None, False)
 
 
+def well_nets(layout, cell):
+    """Merged NWell of each net, and the count of nets whose wells have no N+ tap.
+
+    The kit's deck joins wells through the devices' diffusion as well, so in a real circuit wells on two
+    supplies become one net and NW.b1 never fires there. Here a well takes only its taps' net, and a well
+    without a tap is a net of its own.
+    """
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+    def layer(spec):
+        index = layout.find_layer(*spec)
+        return l2n.make_layer(index if index is not None else layout.layer(*spec))
+
+    nwell = layer(NWELL)
+    taps = (layer(ACTIV) - layer(PSD)) & nwell
+    l2n.register(taps, "ntap")
+    chain = [nwell, taps, layer(CONT)] + [layer(spec) for spec in STACK]
+    for item in chain:
+        l2n.connect(item)
+    for lower, upper in zip(chain, chain[1:]):
+        l2n.connect(lower, upper)
+    l2n.extract_netlist()
+
+    nets, untapped = [], 0
+    circuit = l2n.netlist().circuit_by_name(cell.name)
+    for net in circuit.each_net():
+        wells = l2n.shapes_of_net(net, nwell, True)
+        if wells.is_empty():
+            continue
+        nets.append(wells.merged())
+        if l2n.shapes_of_net(net, taps, True).is_empty():
+            untapped += 1
+    return nets, untapped
+
+
+def different_net_wells(nets, window):
+    pairs = db.EdgePairs()
+    for index, first in enumerate(nets):
+        for second in nets[index + 1:]:
+            pairs += first.separation_check(second, window, False, db.Region.Euclidian)
+    return pairs
+
+
 def measure(path):
     layout, cell = load_top(path)
     dbu = layout.dbu
@@ -179,6 +229,24 @@ def measure(path):
                   f"({spot.x * dbu:.3f}, {spot.y * dbu:.3f})", file=sys.stderr)
     figures.append(("wide_space_violations", total))
     failed = failed or total > 0
+
+    # NW.b1
+    nets, untapped = well_nets(layout, cell)
+    limit = units(NW_B1_UM)
+    pairs = different_net_wells(nets, SEARCH_FACTOR * limit)
+    if pairs.is_empty():
+        print(f"{name}: NW.b1 no wells on different nets within {SEARCH_FACTOR * NW_B1_UM:g} um", file=sys.stderr)
+    else:
+        figures.append(("nwell_space_min_um", min(pair.distance() for pair in pairs.each()) * dbu))
+    markers = pairs.with_distance(0, limit, False)
+    figures.append(("nwell_nets", len(nets)))
+    figures.append(("nwell_untapped", untapped))
+    figures.append(("nw_b1_violations", markers.count()))
+    failed = failed or markers.count() > 0
+    for marker in list(markers.each())[:MARKERS_SHOWN]:
+        spot = marker.bbox().center()
+        print(f"{name}: NW.b1 wells on different nets {marker.distance() * dbu:.3f} um apart at "
+              f"({spot.x * dbu:.3f}, {spot.y * dbu:.3f})", file=sys.stderr)
 
     return [(f"{name}.{figure}", value) for figure, value in figures], failed
 

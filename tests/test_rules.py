@@ -1,4 +1,3 @@
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -7,8 +6,7 @@ import pytest
 
 from tests.cases.rule_cases import METALS, draw_cases
 
-# RULES_SCRIPT points the tests at a changed copy (tests/rule_mutants.py)
-SCRIPT = Path(os.environ.get("RULES_SCRIPT", Path(__file__).resolve().parents[1] / "scripts" / "rules.py"))
+SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "rules.py"
 
 # each case just inside or just outside one threshold, with the class it must break (None: it passes)
 THRESHOLDS = [
@@ -19,17 +17,16 @@ THRESHOLDS = [
     ("metal1_run_1u1", "metal1_wide"),
     ("metal1_run_0u9", None),
     ("metal1_wide_beside_narrow", "metal1_wide"),
-    ("metal3_very_wide_0u55", "metal3_very_wide"),
-    ("metal3_very_wide_0u65", None),
-    ("metal3_width_9u9", None),
-    ("metal3_very_wide_run_10u1", "metal3_very_wide"),
-    ("metal3_very_wide_run_9u9", None),
     ("topmetal2_width_5u1", "topmetal2_wide"),
     ("topmetal2_width_4u9", None),
     ("topmetal2_space_5u1", None),
     ("topmetal2_run_51", "topmetal2_wide"),
     ("topmetal2_run_49", None),
 ]
+for _layer in ["metal1", *METALS]:
+    THRESHOLDS += [(f"{_layer}_very_wide_0u55", f"{_layer}_very_wide"), (f"{_layer}_very_wide_0u65", None),
+                   (f"{_layer}_width_9u9", None), (f"{_layer}_very_wide_run_10u1", f"{_layer}_very_wide"),
+                   (f"{_layer}_very_wide_run_9u9", None)]
 for _layer in METALS:
     THRESHOLDS += [(f"{_layer}_width_0u40", f"{_layer}_wide"), (f"{_layer}_width_0u38", None),
                    (f"{_layer}_space_0u25", None)]
@@ -165,3 +162,65 @@ def test_layout_without_cell_fails(cases):
 
 def test_layout_without_nplus_fails(cases):
     assert run(cases["metal_only"]) == (2, {})
+
+
+def test_nplus_without_a_tie_fails(cases):
+    assert run(cases["nplus_without_tie"]) == (2, {})
+
+
+def test_layout_without_metal_fails(cases):
+    assert run(cases["nplus_without_metal"]) == (2, {})
+
+
+def test_wide_topmetal2_inside_an_inductor_passes(cases):
+    status, figures = run(cases["topmetal2_in_inductor"])
+    assert status == 0
+    assert figures["topmetal2_in_inductor.topmetal2_wide_violations"] == 0
+
+
+@pytest.mark.parametrize("name", ["lub_nsd_block", "lub_pwell_block"])
+def test_blocked_nplus_is_left_out_of_latch_up(cases, name):
+    status, figures = run(cases[name])
+    assert status == 0
+    assert figures[f"{name}.lub_max_um"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_wells_on_two_nets_1u79_apart_fail(cases):
+    status, figures = run(cases["wells_1u79"])
+    assert status == 1
+    assert figures["wells_1u79.nwell_space_min_um"] == pytest.approx(1.79)
+    assert figures["wells_1u79.nwell_nets"] == 2
+    assert figures["wells_1u79.nwell_untapped"] == 0
+    assert figures["wells_1u79.nw_b1_violations"] == 1
+    assert figures["wells_1u79.wide_space_violations"] == 0
+
+
+def test_wells_on_two_nets_1u81_apart_pass(cases):
+    status, figures = run(cases["wells_1u81"])
+    assert status == 0
+    assert figures["wells_1u81.nwell_space_min_um"] == pytest.approx(1.81)
+    assert figures["wells_1u81.nw_b1_violations"] == 0
+
+
+def test_wells_of_one_net_1um_apart_pass(cases):
+    status, figures = run(cases["wells_one_net"])
+    assert status == 0
+    assert figures["wells_one_net.nwell_nets"] == 1
+    assert "wells_one_net.nwell_space_min_um" not in figures
+    assert figures["wells_one_net.nw_b1_violations"] == 0
+
+
+def test_untapped_well_1um_from_a_tapped_one_fails(cases):
+    status, figures = run(cases["well_untapped_1u0"])
+    assert status == 1
+    assert figures["well_untapped_1u0.nwell_nets"] == 2
+    assert figures["well_untapped_1u0.nwell_untapped"] == 1
+    assert figures["well_untapped_1u0.nw_b1_violations"] == 1
+
+
+def test_pmos_diffusion_joins_no_wells(cases):
+    status, figures = run(cases["wells_joined_by_drains"])
+    assert status == 1
+    assert figures["wells_joined_by_drains.nwell_nets"] == 2
+    assert figures["wells_joined_by_drains.nwell_space_min_um"] == pytest.approx(1.0)
+    assert figures["wells_joined_by_drains.nw_b1_violations"] == 1
