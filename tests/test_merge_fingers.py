@@ -39,7 +39,17 @@ def test_areas_follow_their_nets(merged):
 
 
 def test_shorted_dummies_are_dropped(merged):
-    assert "X3" not in merged and "X4" not in merged
+    assert "X3" not in merged and "X4" not in merged and "X13" not in merged
+
+
+def test_devices_on_two_signal_nets_are_kept(merged):
+    assert merged["X10"][1:3] == (["in", "out"], "cap_cmim")
+    assert merged["X11"][1] == ["out", "out", "VSS", "VSS"] and merged["X11"][3]["ng"] == "1"
+
+
+def test_devices_that_differ_only_in_length_stay_apart(merged):
+    assert merged["X7"][3]["l"] == "2u" and merged["X12"][3]["l"] == "1.5u"
+    assert merged["X7"][3]["ng"] == "1" and merged["X12"][3]["ng"] == "1"
 
 
 def test_drain_and_source_on_one_net_keep_their_total(merged):
@@ -58,8 +68,8 @@ def test_other_length_or_gate_stays_apart(merged):
 def test_other_cards_are_kept():
     lines = merge(CASE.read_text().splitlines())
     assert "X9 in out VSS rppd l=5.9u w=1u b=0" in lines
-    assert "C0 out VSS 1.5f" in lines and ".ends leaf" in lines
-    assert len([line for line in lines if line.startswith("X")]) == 5
+    assert "C0 out VSS 1.5f" in lines and "C1 in out 0.8f" in lines and ".ends leaf" in lines
+    assert len([line for line in lines if line.startswith("X")]) == 8
 
 
 def test_a_card_with_fingers_already_fails():
