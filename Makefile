@@ -70,7 +70,7 @@ doc/leaves_layout.png: $(LAYOUTS:%=build/gds/%.gds) scripts/layout_png.py
 		-rd gds=$(subst $(eval) ,$(comma),$(LAYOUT_ORDER:%=build/gds/%.gds)) -rd png=$@
 
 mutants:
-	$(PYTHON) tests/rule_mutants.py
+	$(PYTHON) tests/mutants.py
 
 # The modulator's configuration holds the longest runs, so it starts first, and the targets in BESIDE and the
 # leaves' configurations run while it goes on.
