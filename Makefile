@@ -13,7 +13,7 @@ LEAF_BENCHES := ota2:ota2_alone_ac int2_sc:int2_charge comp:comp_decision bias:s
 comma := ,
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all build test rules mutants check signoff pending timing crosscheck crossings crossings-blocks seq flow sweep clean
+.PHONY: all build test rules range mutants check signoff pending timing crosscheck crossings crossings-blocks seq flow sweep clean
 
 all: build
 	signoff sim signoff/dsm.toml modulator --corner $(CORNER)
@@ -69,6 +69,10 @@ doc/leaves_layout.png: $(LAYOUTS:%=build/gds/%.gds) scripts/layout_png.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r scripts/layout_png.py -rd size=1000 -rd row_um=330 \
 		-rd gds=$(subst $(eval) ,$(comma),$(LAYOUT_ORDER:%=build/gds/%.gds)) -rd png=$@
 
+# every MOS card of the schematics and the merged extractions inside the kit model's valid range
+range: $(LAYOUTS:%=build/merged/%.spice)
+	$(PYTHON) scripts/device_range.py cells/*.spice top/*.spice $^
+
 mutants:
 	$(PYTHON) tests/mutants.py
 
@@ -90,7 +94,7 @@ pending:
 	@cat signoff/pending
 
 check: build
-	@status=0; $(MAKE) --no-print-directory signoff BESIDE="test rules mutants" || status=1; \
+	@status=0; $(MAKE) --no-print-directory signoff BESIDE="test rules range mutants" || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 timing: build

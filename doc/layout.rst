@@ -145,9 +145,10 @@ switch their 150 fF of switch gates in about 1 ns.
 Level shifters
 --------------
 
-In ls_up and ls_up_clk the lv input inverter sits in an NWell on VDDD west of the thick oxide, 1.8 um from the
-NWell on VDDA (NW.b1, the spacing of wells at different potentials), and each side of the oxide edge has its own
-substrate-tie strip. The core PMOS stand over the NMOS whose drains they share. The weak pull-up is one two-finger
+In ls_up and ls_up_clk the lv input inverter sits in an NWell on VDDD west of the thick oxide, 2.3 um from the
+NWell on VDDA, 0.5 um more than NW.b1 (1.8 um between wells on different nets) asks, and each side of the oxide
+edge has its own substrate-tie strip. The kit's deck cannot check that space in these cells (see Own rule
+measurement), so the margin is drawn in. The core PMOS stand over the NMOS whose drains they share. The weak pull-up is one two-finger
 PCell of 0.6/10 um, whose two fingers are M7 and M8 in series through the inner stripe, and C1 sits under it. One
 script draws both (layout/ls_up.py, ``-rd cell=ls_up_clk``), since they differ only in the node that carries the
 pull-up and C1 (nb or na) and in the output stage. ls_dn is
@@ -163,21 +164,33 @@ the comparator only while both supplies are up, so its row is the delay alone.
 Own rule measurement
 --------------------
 
-scripts/rules.py (``make rules``, part of ``make check``) reads each of the ten GDS flat and measures two of the
-kit's rules with its own code: the largest distance from any point of an N+ area outside an NWell to the nearest
-substrate tie (LU.b, 20 um), and the smallest space beside wide lines on Metal1 to Metal5 and TopMetal2 (M1.e,
-M1.f, Mn.e, Mn.f, TM2.bR), with the number of violations. It exits non-zero on a violation and on a layout it
-cannot read or that holds no N+ area.
+scripts/rules.py (``make rules``, part of ``make check``) reads each of the ten GDS flat and measures three of
+the kit's rules with its own code: the largest distance from any point of an N+ area outside an NWell to the
+nearest substrate tie (LU.b, 20 um), the smallest space beside wide lines on Metal1 to Metal5 and TopMetal2 (M1.e,
+M1.f, Mn.e, Mn.f, TM2.bR), and the smallest space between NWells on different nets (NW.b1, 1.8 um), each with
+its number of violations. It exits non-zero on a violation and on a layout it cannot read, that holds no N+ area
+or substrate tie, or that holds no metal.
+
+For NW.b1 a well takes the net of its N+ taps alone, followed through the contacts, vias and metals, and a well
+without a tap is a net of its own. The kit's deck instead builds its NWell nets through the devices' diffusion
+as well, so in a real circuit VDDD, VSS and VDDA become one net and NW.b1 never fires. ls_up drawn with its
+VDDD-to-VDDA well gap at 1.7 um (tests/cases/ls_up_well_gap_1u7.patch) passes the deck's DRC and LVS as signoff
+runs them (``signoff run signoff/ls_up.toml --only drc,lvs`` on a patched copy), and at 1.0 um the deck reports
+only NBL.b, the 1.5 um space of the buried layer that it derives from the wells. The project's script reads
+1.7 um and fails. This blind spot is written here rather than as a 'tool:' row in signoff/pending, because
+signoff asks for the removal of a pending row under which nothing fails (a trial row ls_up:drc gave "nothing
+fails under the pending row ls_up:drc ... remove the row if its fault is mended").
 
 tests/test_rules.py draws, for every rule class, a case just inside and a case just outside each threshold: the
 width above which a line is wide (0.29 and 0.31 um on Metal1, 0.38 and 0.40 um on Metal2 to 5), each space (0.21
 and 0.23 um on Metal1, 0.23 and 0.25 um on Metal2 to 5), the 1 um run with a staggered pair, a wide line beside a
-narrow one, the 10 um very-wide width and run, TopMetal2 at 5 um width and 50 um run, LU.b at 19.5 and 20.5 um
-along a diagonal and an L-shaped N+ area whose short leg lies beside its tie while its arm reaches 24 um.
-``make mutants`` (tests/rule_mutants.py, part of ``make check``) runs those tests against 17 copies of the script,
-each with one threshold or geometry changed (the classes' widths, runs and spaces, LU.b at 16 and 24 um, LU.b
-with square growth and on areas that only touch the grown ties, wide-to-wide spacing only, the run and width
-thresholds halved). In the final CI run every copy failed at least one test (17 of 17).
+narrow one, the 10 um very-wide width and run and its 0.6 um space on every metal from Metal1 to Metal5,
+TopMetal2 at 5 um width and 50 um run, LU.b at 19.5 and 20.5 um along a diagonal, an L-shaped N+ area whose short
+leg lies beside its tie while its arm reaches 24 um, and two tapped wells 1.79 and 1.81 um apart. Further cases
+hold wide TopMetal2 inside an inductor mark, N+ under nSD block and under pwell block, N+ with no tie and a layout
+with no metal, two wells 1 um apart on one net, a tapped and an untapped well 1 um apart, and two wells 1 um
+apart on different taps whose P+ diffusions share a Metal1 line. tests/test_rules_drawn.py draws ls_up as it is
+and with the patch above, and expects 2.3 um and a pass, and 1.7 um and a violation.
 
 Two cases that the script catches pass the kit's KLayout deck. Two 0.5 um wide Metal1 lines 0.2 um apart over a
 2 um run pass ``run_drc.py --table=metal1``, because the deck separates each metal from its own wide part with
@@ -185,6 +198,20 @@ shielding on, so the edges that a wide line shares with its metal hide a neighbo
 is used for Mn.e, M1.f, Mn.f and TM2.bR. An N+ area whose near edge lies within 20 um of a tie and whose far
 edge lies 25 um away passes ``run_drc.py --table=latchup``, because the deck only asks that each N+ area touch
 the ties grown by 20 um. The figures of every leaf are in the README.
+
+Changed copies
+--------------
+
+``make mutants`` (tests/mutants.py, part of ``make check``) runs the tests of three scripts against copies of
+each with one threshold, geometry or rule changed: scripts/rules.py (every class's width, run and space on every
+metal, the Metal1 very-wide row removed, the inductor and block exclusions removed, the checks for a missing tie
+or metal removed, LU.b at 16 and 24 um, with square growth and on areas that only touch the grown ties, NW.b1 at
+0.9 and 3.6 um, wells joined through P+ diffusion, untapped wells left out, wells of one net compared),
+scripts/merge_fingers.py (any device on two nets taken for a dummy, MOS dummies kept, capacitors off VSS
+dropped, width, length or gate left out of the group key, the areas not halved or not divided among the fingers,
+the count written as ng, pico read as nano) and scripts/device_range.py (ng ignored, the micrometre scale
+doubled, either bound moved by a factor of 2, the nmos and pmos lengths exchanged, the lv file read for hv). It
+prints each verdict and the count caught; the counts of the final CI run are in the README.
 
 Layout faults
 -------------

@@ -8,7 +8,7 @@ from pathlib import Path
 
 MOS = re.compile(r"^sg13_(?:lv|hv)_[np]mos$")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-SIZES = ("w", "ad", "as", "pd", "ps")
+SIZES = ("ad", "as", "pd", "ps")
 
 
 class NetlistError(Exception):
@@ -38,10 +38,12 @@ def card(line):
 def merge(lines):
     """Return the lines with each group of parallel MOS fingers as one device and shorted dummies left out.
 
-    Fingers are parallel when model, gate, bulk, length and every other parameter agree and their drain and
-    source nets are the same pair in either order. Widths, junction areas and perimeters add per net, and ng
-    counts the fingers. A MOS whose four terminals, or a two-terminal device whose two, lie on one net is a
-    shorted dummy and carries nothing.
+    Fingers are parallel when model, gate, bulk, width, length and every other parameter agree and their
+    drain and source nets are the same pair in either order. A group is written as one finger with m = N and
+    the group's junction areas and perimeters per net divided by N. m keeps the kit model's gate resistance
+    of N fingers in parallel, where ng = N would put it in series, and its mismatch takes the group's whole
+    area. A MOS whose four terminals, or a two-terminal device whose two, lie on one net is a shorted dummy and
+    carries nothing.
     """
     out, groups = [], {}
     for line in lines:
@@ -57,15 +59,16 @@ def merge(lines):
         if len(nodes) != 4 or "ng" in params or "m" in params:
             raise NetlistError(f"{name}: not a single finger of four terminals")
         drain, gate, source, bulk = nodes
+        if number(params.get("w", "0")) <= 0:
+            raise NetlistError(f"{name}: no width")
         rest = tuple(sorted((key, value) for key, value in params.items() if key not in SIZES))
         key = (model, gate, bulk, frozenset((drain, source)), rest)
         if key not in groups:
-            groups[key] = {"name": name, "drain": drain, "source": source, "count": 0, "w": 0.0,
+            groups[key] = {"name": name, "drain": drain, "source": source, "count": 0,
                            "area": {}, "perimeter": {}}
             out.append(key)
         group = groups[key]
         group["count"] += 1
-        group["w"] += number(params.get("w", "0"))
         for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
             group["area"][net] = group["area"].get(net, 0.0) + number(params.get(area, "0"))
             group["perimeter"][net] = group["perimeter"].get(net, 0.0) + number(params.get(perimeter, "0"))
@@ -79,12 +82,12 @@ def merge(lines):
         group = groups[item]
         drain, source = group["drain"], group["source"]
         # a finger with drain and source on one net counts that net's diffusion on both sides
-        share = 0.5 if drain == source else 1.0
-        sizes = [f"w={group['w'] * 1e6:.6g}u", f"ng={group['count']}",
-                 f"ad={group['area'][drain] * share * 1e12:.6g}p", f"pd={group['perimeter'][drain] * share * 1e6:.6g}u",
+        share = (0.5 if drain == source else 1.0) / group["count"]
+        sizes = [f"ad={group['area'][drain] * share * 1e12:.6g}p", f"pd={group['perimeter'][drain] * share * 1e6:.6g}u",
                  f"as={group['area'][source] * share * 1e12:.6g}p", f"ps={group['perimeter'][source] * share * 1e6:.6g}u"]
         others = [f"{key}={value}" for key, value in rest]
-        merged.append(" ".join([group["name"], drain, gate, source, bulk, model, *sizes, *others]))
+        merged.append(" ".join([group["name"], drain, gate, source, bulk, model, *sizes, *others,
+                                f"m={group['count']}"]))
     return merged
 
 

@@ -74,12 +74,15 @@ MERGE = [
     ("capacitors off VSS dropped", "        if not MOS.match(model):\n",
      "        if not MOS.match(model) and \"VSS\" not in nodes:\n            continue\n"
      "        if not MOS.match(model):\n"),
-    ("length left out of the key", 'SIZES = ("w", "ad", "as", "pd", "ps")', 'SIZES = ("w", "l", "ad", "as", "pd", "ps")'),
+    ("length left out of the key", 'SIZES = ("ad", "as", "pd", "ps")', 'SIZES = ("l", "ad", "as", "pd", "ps")'),
+    ("width left out of the key", 'SIZES = ("ad", "as", "pd", "ps")', 'SIZES = ("w", "ad", "as", "pd", "ps")'),
     ("gate left out of the key", "key = (model, gate, bulk,", "key = (model, bulk, bulk,"),
-    ("one net's diffusion not halved", "share = 0.5 if drain == source else 1.0", "share = 1.0"),
+    ("one net's diffusion not halved", "share = (0.5 if drain == source else 1.0) / group", "share = 1.0 / group"),
+    ("areas not divided among the fingers", 'share = (0.5 if drain == source else 1.0) / group["count"]',
+     "share = 0.5 if drain == source else 1.0"),
+    ("count written as ng", 'f"m={group[\'count\']}"', 'f"ng={group[\'count\']}"'),
     ("areas not kept to their nets", 'for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):',
      'for net, area, perimeter in ((drain, "as", "ps"), (source, "ad", "pd")):'),
-    ("width of the last finger", 'group["w"] += number', 'group["w"] = number'),
     ("pico read as nano", '"p": 1e-12', '"p": 1e-9'),
 ]
 
