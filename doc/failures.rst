@@ -388,3 +388,33 @@ and signoff builds the faults of a configuration side by side. The int2_sc fault
 KLayout could start beside the one that redraws ota1 for the compensation fault, and one of them deleted the
 other's module. The earlier CI runs of the same faults passed by the order of their start-ups. Every drawing now runs KLayout with a TMPDIR of
 its own, made and removed by the Makefile's rule.
+
+Shifter wells at the bare NW.b1 space
+-------------------------------------
+
+ls_up and ls_up_clk were drawn with their VDDD and VDDA wells exactly 1.800 um apart, the NW.b1 limit, and only
+the kit's deck stood behind it. That deck joins NWell nets through the devices' diffusion, so VDDD, VSS and VDDA
+form one net in these cells and NW.b1 never fires: ls_up with a 1.7 um gap passes its DRC and LVS as signoff runs
+them. scripts/rules.py now measures NW.b1 between wells on the nets of their own taps, and the lv domain moved
+0.5 um west, so the gap is 2.3 um (``make rules``: ls_up and ls_up_clk nwell_space_min_um = 2.300).
+
+Merged fingers with their gate resistance in series
+---------------------------------------------------
+
+scripts/merge_fingers.py wrote each group of parallel fingers as one device with ng = N, and the kit's model
+applies its gate resistance once a device, so a merged group carried N times the resistance of its fingers in
+parallel. OTA1's folded white noise read 24.95 nV/rtHz at tt on the merged netlist against 24.18 on signoff's
+extraction (``signoff sim signoff/dsm.toml block_params --corner tt`` on both). A group is now one finger with
+m = N, which reads 24.18, and its mismatch sigma is that of the group's area, as with ng (doc/simulation_time.rst).
+
+Tests that passed with their code broken
+----------------------------------------
+
+Copies of scripts/merge_fingers.py that took any device on two nets for a dummy, dropped capacitors between two
+signal nets or merged devices that differ only in length passed tests/test_merge_fingers.py, because its case
+held no device on two signal nets and no pair that differs in length alone. Copies of scripts/rules.py that moved
+one metal's very-wide space, width or run passed tests/test_rules.py, which tested the very-wide rule on Metal3
+alone while the changed copies moved every layer at once. The cases now hold a MIM and a wiring capacitance
+between signal nets, a diode-connected NMOS, devices differing only in width or length and dummies of both
+kinds, the very-wide thresholds on every metal and the exclusions, and tests/mutants.py changes one layer or
+rule a copy.

@@ -136,10 +136,41 @@ points and 2.55 s of CPU a clock at tt and 572 points and 2.70 s at ss_cold. Pai
 six other simulations shared the cores, the others with two to four. The extractions as
 signoff writes them carry every finger and dummy as a device of its own (58 in ota1 and in ota2, 18 in their
 schematics), which cost about 26 % more CPU a time point. The macro's configuration therefore reads each leaf's
-extraction through scripts/merge_fingers.py (``make build``), which merges parallel fingers into one device
-with their widths, junction areas and perimeters summed and leaves out shorted dummies, while the wiring
-capacitance stays as extracted. The leaves' own configurations keep signoff's extraction. With the merged
-netlists a clock costs 15 to 25 % less CPU than before the leaves were drawn.
+extraction through scripts/merge_fingers.py (``make build``), which writes each group of parallel fingers as
+one finger with m = N and leaves out shorted dummies, while the wiring capacitance stays as extracted. The
+leaves' own configurations keep signoff's extraction. With the merged netlists a clock costs 15 to 25 % less
+CPU than before the leaves were drawn.
+
+Merged fingers
+--------------
+
+The kit's MOS model applies its gate resistance once a device, whatever ng is, so a group written as one device
+with ng = N, as the merge first did, carries N times the gate resistance of its N fingers in parallel. m = N
+keeps the fingers' resistance in parallel. Its mismatch draw takes the group's whole area, because the model's
+sigma is the coefficient over the square root of m L W, so both forms give one draw a group with the sigma of
+the group's area. Thirty samples of one diode-connected 1/1 um NMOS at 1 uA and of four of them as ng = 4
+and as m = 4 at 4 uA, in a scratch configuration outside the project run with ``signoff sim ... --corner tt
+--schematic``, gave a gate-voltage sigma of 7.41, 3.74 and 3.65 mV. The offset rows therefore read the same with
+either form, and m is kept.
+
+The runs below were made on the leaves of commit 2299b2f with ``signoff sim signoff/dsm.toml block_params
+--corner tt,ss_hot`` and ``signoff sim signoff/dsm.toml ota1_offset --corner tt``, once with each form of the
+merged netlists and once with signoff's own extraction (the extracted keys removed from a copy of
+signoff/dsm.toml).
+
+================================= ===================== ===================== ============================
+Netlist                           OTA1 folded white     OTA1 folded white     ota1_offset, 30 samples
+                                  noise, tt (nV/rtHz)   noise, ss_hot         (mV, extremes)
+================================= ===================== ===================== ============================
+signoff's extraction              24.18                 31.93                 -3.63 to 5.48
+merged, ng = N                    24.95                 33.03                 -3.81 to 5.23
+merged, m = N                     24.18                 31.93                 -3.82 to 5.24
+================================= ===================== ===================== ============================
+
+With ng = N the noise read 3.2 % high at tt and 3.4 % high at ss_hot, which errs towards a lower SNDR of the
+model. With m = N it equals the extraction's. The offsets of the two merged forms agree to 0.01 mV, since both
+draw once a group with the same sigma, and differ from the extraction's, which draws once a finger, by the
+realisation of the draws.
 
 A whole-macro run starts with TMAX 5 ns and reltol=1e-4, and one that ngspice stops with "timestep too small" is
 made once more with TMAX 10 ns and reltol=2e-4, which takes another sequence of steps (doc/failures.rst). The
