@@ -6,9 +6,12 @@ from kit import Leaf
 
 CELL = globals().get("cell", "ota1")
 
-# ota2 is ota1 at half the widths, currents and Cc, with the same lengths and the same x plan
+# ota2 is ota1 at half the widths, currents and Cc, with the same lengths. Both have the same finger widths, all
+# within the model's 10 um, and ota2 has half the fingers.
 SCALE = {"ota1": 1.0, "ota2": 0.5}[CELL]
-CC = {"ota1": 31.62, "ota2": 22.36}[CELL]  # 1.5 pF and 0.75 pF
+UNIT = {"ota1": 2, "ota2": 1}[CELL]  # fingers of an input-pair or mirror unit
+CC_WIDTH = 44.72 * SCALE  # 1.5 pF and 0.75 pF, one or two squares of 22.36 um
+CC_HEIGHT = 22.36
 RZ_WIDTH = 2.0 * SCALE  # 800 ohm and 1.6 kohm
 
 leaf = Leaf(CELL)
@@ -118,26 +121,28 @@ def tap_column(pcell, x, y0, y1, width):
 
 
 def dummy(device, tie_x, gate_y):
-    """A dummy finger shorted to its tie column, gate included."""
-    left, right = device.stripe(0) - 0.08, device.stripe(1) + 0.08
+    """A dummy unit shorted to its tie column, gate included."""
+    left, right = device.stripe(0) - 0.08, device.stripe(device.fingers) + 0.08
     low, high = min(device.y, gate_y - 0.13), max(device.top, gate_y + 0.13)
     box("Metal1", min(tie_x, left), low, max(tie_x, right), high)
 
 
-# device sizes, ota1's halved for ota2
-PAIR_FINGER = 12.5 * SCALE  # a quarter of M1 or M2, one finger to a unit
-M5_FINGER = 12.0 * SCALE
+# finger widths, the same in both; ota1 has twice the fingers
+PAIR_FINGER = 6.25  # M1 and M2 in four units each
+M5_FINGER = 6.0
+M7_FINGER = 8.0
+MIRROR_FINGER = 7.5  # M3 and M4 in two units each
+BIAS_FINGER = 7.0  # Mpb two thirds of the fingers, Mpm one third
+M6_FINGER = 10.0
 MNB_WIDTH = 4.0 * SCALE
-M7_FINGER = 16.0 * SCALE
-MIRROR_FINGER = 15.0 * SCALE  # half of M3 or M4
-BIAS_FINGER = 14.0 * SCALE  # two fingers of Mpb, one of Mpm
-M6_FINGER = 20.0 * SCALE
 CLAMP_WIDTH = 2.0 * SCALE
 
-# floorplan
-X_LEFT, X_PAIR, X_RIGHT = 0.0, 11.9, 29.5
-X_END = 51.5
-PAIR_PITCH = 2.2
+# floorplan, left column as wide as the bias mirror, right one as wide as M7
+X_LEFT = 0.0
+X_PAIR = 4.76 + 3 * UNIT * 2.38
+PAIR_PITCH = 0.82 + UNIT * 1.38
+X_RIGHT = X_PAIR + 5 * PAIR_PITCH + 0.3 + UNIT * 1.38 + 4.92
+X_END = X_RIGHT + 8 * UNIT * 2.38 + 2.96
 PTAP, NTAP = 0.8, 1.0
 
 ROW_LOW = 4.2
@@ -174,13 +179,13 @@ drain_bus = {
     ROW_HIGH: {"o1": LOW_TOP + 3.0, "mir": LOW_TOP + 3.8, "tail": LOW_TOP + 4.6},
 }
 TRACK_INN, TRACK_TAIL, TRACK_MIR = X_PAIR - 2.9, X_PAIR - 2.2, X_PAIR - 0.7
-pair_right = X_PAIR + 5 * PAIR_PITCH + 1.68
+pair_right = X_PAIR + 5 * PAIR_PITCH + 0.3 + UNIT * 1.38
 TRACK_O1, TRACK_INP = pair_right + 0.7, pair_right + 1.4
 
 for row, order in pair_order.items():
     side = "top" if row == ROW_HIGH else "bottom"
     for position, kind in enumerate(order):
-        unit = Mos("nmosHV", X_PAIR + position * PAIR_PITCH, row, PAIR_FINGER, 1.0)  # dummies match the units
+        unit = Mos("nmosHV", X_PAIR + position * PAIR_PITCH, row, PAIR_FINGER, 1.0, UNIT)  # dummies match the units
         bar = unit.gates(side)
         centre = sum(unit.gate(0)) / 2
         if kind == "D":
@@ -194,8 +199,8 @@ for row, order in pair_order.items():
         y = gate_bus[row][net]
         vwire("Metal1", centre, min(y, bar), max(y, bar), 0.26)
         via("Metal1", centre, y)
-        unit.strap([0], drain_bus[row]["tail"])
-        unit.strap([1], drain_bus[row]["mir" if kind == "A" else "o1"])
+        unit.strap(unit.evens(), drain_bus[row]["tail"])
+        unit.strap(unit.odds(), drain_bus[row]["mir" if kind == "A" else "o1"])
 
 for row in (ROW_LOW, ROW_HIGH):
     hwire("Metal2", TRACK_INN - 0.15, TRACK_INP + 0.15, gate_bus[row]["inn"])
@@ -228,12 +233,12 @@ vwire("Metal3", TRACK_SHIELD, SHIELD_BUS, gate_bus[ROW_HIGH]["inn"] + 1.0)
 # tail source and the nb reference, left of the pair
 VSS_LEFT_BUS, NB_LEFT_BUS = LOW_TOP + 1.4, LOW_TOP + 2.2
 TRACK_PDA = 1.3
-m5 = Mos("nmosHV", 2.0, ROW_LOW, M5_FINGER, 2.0, 2)  # M5 in two fingers as in the schematic
+m5 = Mos("nmosHV", 2.0, ROW_LOW, M5_FINGER, 2.0, 2 * UNIT)
 bar = m5.gates("bottom")
 vwire("Metal1", (m5.gate(0)[0] + m5.gate(1)[1]) / 2, NB_BUS, bar, 0.26)
 via("Metal1", (m5.gate(0)[0] + m5.gate(1)[1]) / 2, NB_BUS)
-m5.strap([1], drain_bus[ROW_LOW]["tail"])
-m5.strap([0, 2], VSS_LEFT_BUS)
+m5.strap(m5.odds(), drain_bus[ROW_LOW]["tail"])
+m5.strap(m5.evens(), VSS_LEFT_BUS)
 hwire("Metal2", m5.stripe(1) - 0.15, TRACK_TAIL + 0.15, drain_bus[ROW_LOW]["tail"])
 
 REFERENCE_Y = LOW_TOP + 2.8
@@ -265,13 +270,13 @@ via("Metal2", TRACK_NB, NB_BUS)
 # second-stage sink, right of the pair
 OUT_LOW_BUS, VSS_RIGHT_BUS = ROW_LOW + M7_FINGER + 0.6, ROW_LOW + M7_FINGER + 1.4
 TRACK_OUT = X_END - 0.4
-m7 = Mos("nmosHV", X_RIGHT, ROW_LOW, M7_FINGER, 2.0, 8)  # M7 in eight fingers
+m7 = Mos("nmosHV", X_RIGHT, ROW_LOW, M7_FINGER, 2.0, 8 * UNIT)
 bar = m7.gates("bottom")
-for index in (1, 3, 5, 7):
+for index in range(1, m7.fingers, 2):
     x = sum(m7.gate(index)) / 2
     vwire("Metal1", x, NB_BUS, bar, 0.26)
     via("Metal1", x, NB_BUS)
-hwire("Metal2", m5.stripe(1) - 0.3, sum(m7.gate(7)) / 2 + 0.15, NB_BUS)
+hwire("Metal2", m5.stripe(1) - 0.3, sum(m7.gate(m7.fingers - 1)) / 2 + 0.15, NB_BUS)
 m7.strap(m7.odds(), OUT_LOW_BUS)
 m7.strap(m7.evens(), VSS_RIGHT_BUS)
 hwire("Metal2", m7.stripe(1) - 0.15, TRACK_OUT + 0.15, OUT_LOW_BUS)
@@ -284,15 +289,15 @@ leaf.pin("Metal1", "VSS", X_LEFT + 0.1, 0.1, X_LEFT + 0.7, 0.7)
 # pmos mirror over the pair, D M3 M4 M4 M3 D
 MIR_BUS, O1_BUS = PMOS_BOTTOM + 1.8, PMOS_BOTTOM + 2.6
 for position, kind in enumerate("DABBAD"):
-    unit = Mos("pmosHV", X_PAIR + position * PAIR_PITCH, PMOS_ROW, MIRROR_FINGER, 1.0)
+    unit = Mos("pmosHV", X_PAIR + position * PAIR_PITCH, PMOS_ROW, MIRROR_FINGER, 1.0, UNIT)
     bar = unit.gates("top")
     if kind == "D":
         tie = X_PAIR - 1.6 + 0.5 if position == 0 else X_RIGHT - 1.8 + 0.5
         box("Metal1", min(tie, unit.stripe(0) - 0.08), min(unit.y, bar - 0.13),
-            max(tie, unit.stripe(1) + 0.08), max(unit.top, bar + 0.13))
+            max(tie, unit.stripe(unit.fingers) + 0.08), max(unit.top, bar + 0.13))
         continue
-    unit.strap([0], PMOS_BOTTOM + 0.5, to_bus=False)
-    unit.strap([1], MIR_BUS if kind == "A" else O1_BUS)
+    unit.strap(unit.evens(), PMOS_BOTTOM + 0.5, to_bus=False)
+    unit.strap(unit.odds(), MIR_BUS if kind == "A" else O1_BUS)
     centre = sum(unit.gate(0)) / 2
     via("Metal1", centre, bar)
 MIRROR_GATE_BUS = bar
@@ -305,14 +310,15 @@ vwire("Metal3", TRACK_MIR, drain_bus[ROW_LOW]["mir"], MIRROR_GATE_BUS)
 hwire("Metal2", X_PAIR + PAIR_PITCH + 1.3, TRACK_O1 + 0.15, O1_BUS)
 via("Metal2", TRACK_O1, O1_BUS)
 
-# bias mirror: fingers 1 and 2 are Mpb (ib), finger 3 is Mpm (nb)
+# bias mirror: the last third of the fingers is Mpm (nb), the rest Mpb (ib)
 IB_BUS, NB_TOP_BUS = PMOS_BOTTOM + 1.8, PMOS_BOTTOM + 2.6
 TRACK_IB = 1.3
-bias = Mos("pmosHV", 2.0, PMOS_ROW, BIAS_FINGER, 2.0, 3)  # Mpb and Mpm share gate and source
+bias = Mos("pmosHV", 2.0, PMOS_ROW, BIAS_FINGER, 2.0, 3 * UNIT)  # Mpb and Mpm share gate and source
 bar = bias.gates("top")
-bias.strap([0, 2], PMOS_BOTTOM + 0.5, to_bus=False)
-bias.strap([1], IB_BUS)
-bias.strap([3], NB_TOP_BUS)
+ib_stripes, nb_stripe = bias.odds()[:-1], bias.odds()[-1]
+bias.strap(bias.evens(), PMOS_BOTTOM + 0.5, to_bus=False)
+bias.strap(ib_stripes, IB_BUS)
+bias.strap([nb_stripe], NB_TOP_BUS)
 via("Metal1", bias.stripe(0) + 0.5, bar)
 hwire("Metal2", TRACK_IB - 0.15, bias.stripe(0) + 0.65, bar)
 via("Metal2", TRACK_IB, bar)
@@ -320,7 +326,8 @@ vwire("Metal3", TRACK_IB, IB_BUS, bar)
 via("Metal2", TRACK_IB, IB_BUS)
 pin("Metal3", "ib", TRACK_IB, IB_BUS + 1.0)
 vwire("Metal3", TRACK_NB, NB_BUS, NB_TOP_BUS)
-hwire("Metal2", TRACK_NB - 0.15, bias.stripe(3) + 0.15, NB_TOP_BUS)
+x_nb = bias.stripe(nb_stripe)
+hwire("Metal2", min(TRACK_NB, x_nb) - 0.15, max(TRACK_NB, x_nb) + 0.15, NB_TOP_BUS)
 via("Metal2", TRACK_NB, NB_TOP_BUS)
 
 mpdib = Mos("pmosHV", 2.0, CLAMP_Y, CLAMP_WIDTH, 0.45)  # Mpdib, minimum-length clamp
@@ -332,29 +339,29 @@ via("Metal2", TRACK_IB, IB_TOP_BUS)
 vwire("Metal3", TRACK_IB, bar, IB_TOP_BUS)
 hwire("Metal1", mpdib.gate(0)[0], mpdib.gate(0)[1] + 3.0, bar_pdib, 0.26)
 
-hwire("Metal2", TRACK_IB - 0.15, bias.stripe(1) + 0.15, IB_BUS)
+hwire("Metal2", TRACK_IB - 0.15, bias.stripe(ib_stripes[-1]) + 0.15, IB_BUS)
 leaf.pin("Metal1", "VDDA", X_LEFT + 0.2, PMOS_BOTTOM + 0.2, X_LEFT + 0.8, PMOS_BOTTOM + 0.8)
 
 # second stage
 OUT_HIGH_BUS = PMOS_BOTTOM + 1.8
-m6 = Mos("pmosHV", X_RIGHT, PMOS_ROW, M6_FINGER, 0.5, 20)  # M6 in twenty fingers
+m6 = Mos("pmosHV", X_RIGHT, PMOS_ROW, M6_FINGER, 0.5, 20 * UNIT)
 o1_gate = m6.gates("top")
 m6.strap(m6.evens(), PMOS_BOTTOM + 0.5, to_bus=False)
 m6.strap(m6.odds(), OUT_HIGH_BUS)
 hwire("Metal2", m6.stripe(1) - 0.15, TRACK_OUT + 0.15, OUT_HIGH_BUS)
 via("Metal2", TRACK_OUT, OUT_HIGH_BUS)
 vwire("Metal3", TRACK_OUT, OUT_LOW_BUS, OUT_HIGH_BUS)
-for index in range(0, 20, 2):
+for index in range(0, m6.fingers, 2):
     via("Metal1", sum(m6.gate(index)) / 2, o1_gate)
 vwire("Metal3", TRACK_O1, drain_bus[ROW_LOW]["o1"], o1_gate)
 via("Metal2", TRACK_O1, o1_gate)
 
 # clamps on o1 and out
-mpdout = Mos("pmosHV", 48.4, PMOS_ROW + 2.0, CLAMP_WIDTH, 0.45)  # Mpdout, minimum-length clamp
+mpdout = Mos("pmosHV", X_END - 3.1, PMOS_ROW + 2.0, CLAMP_WIDTH, 0.45)  # Mpdout, minimum-length clamp
 bar_pdout = mpdout.gates("top")
 mpdout.strap([0], PMOS_BOTTOM + 0.5, to_bus=False)
 mpdout.strap([1], OUT_HIGH_BUS)
-mpdo1 = Mos("pmosHV", 48.4, CLAMP_Y, CLAMP_WIDTH, 0.45)  # Mpdo1, minimum-length clamp
+mpdo1 = Mos("pmosHV", X_END - 3.1, CLAMP_Y, CLAMP_WIDTH, 0.45)  # Mpdo1, minimum-length clamp
 bar_pdo1 = mpdo1.gates("bottom")
 mpdo1.strap([0], PMOS_TOP - 0.5, to_bus=False)
 mpdo1.strap([1], o1_gate)
@@ -378,13 +385,13 @@ pin("Metal3", "pdab", TRACK_PDAB_LEFT, PDAB_LINE - 1.0)
 
 # Cc sits over the sink and its substrate ring, which couple to its bottom plate (out) only
 CAP_X, CAP_Y = X_RIGHT - 0.9, 1.6
-leaf.place("cmim", CAP_X, CAP_Y, w=f"{CC:.4g}u", l=f"{CC:.4g}u")  # Cc
-RZ_X, RZ_Y = X_END + 3.5, PMOS_ROW + M6_FINGER - 7.2
+leaf.place("cmim", CAP_X, CAP_Y, w=f"{CC_WIDTH:.4g}u", l=f"{CC_HEIGHT:.4g}u")  # Cc
+RZ_X, RZ_Y = max(X_END, CAP_X + CC_WIDTH) + 3.5, PMOS_ROW + M6_FINGER - 7.2
 leaf.place("rppd", RZ_X, RZ_Y, w=f"{RZ_WIDTH:.4g}u", l="5.9u")  # Rz
 RZ_CENTRE = RZ_X + RZ_WIDTH / 2
 
 # out onto the bottom plate through a Metal5 tab clear of the MIM
-OUT_TAP = CAP_Y + CC - 3.2
+OUT_TAP = CAP_Y + CC_HEIGHT - 3.2
 TAB_X = CAP_X - 1.0
 stack(TRACK_OUT, OUT_TAP, "Metal3", "Metal4")
 hwire("Metal4", TAB_X - 0.15, TRACK_OUT + 0.15, OUT_TAP)
@@ -401,11 +408,11 @@ via("Metal1", RZ_CENTRE, rz_top)
 # cz from the bottom of Rz onto the top plate, west along TopMetal1 where the plate ends short of Rz
 rz_bottom = RZ_Y - 0.28
 cz_tap = rz_bottom
-cz_low = CAP_Y + CC - 11.62
+cz_low = CAP_Y + CC_HEIGHT - 11.62
 stack(RZ_CENTRE, cz_tap, "Metal1", "Metal5")
 box("Metal5", RZ_CENTRE - 0.5, cz_tap - 1.6, RZ_CENTRE + 0.5, cz_tap + 0.145)
 box("TopVia1", RZ_CENTRE - 0.21, cz_tap - 1.31, RZ_CENTRE + 0.21, cz_tap - 0.89)
 box("TopMetal1", RZ_CENTRE - 0.9, cz_low, RZ_CENTRE + 0.9, cz_tap - 0.2)
-box("TopMetal1", min(RZ_CENTRE - 0.9, CAP_X + CC - 3.0), cz_low, RZ_CENTRE + 0.9, cz_low + 1.8)
+box("TopMetal1", min(RZ_CENTRE - 0.9, CAP_X + CC_WIDTH - 3.0), cz_low, RZ_CENTRE + 0.9, cz_low + 1.8)
 
 leaf.layout.write(output)
