@@ -17,14 +17,19 @@ M6 ib2 n1 VSS VSS sg13_hv_nmos w=10u l=4u ng=2 ; two units, 5 ua
 M7 p s x VSS sg13_hv_nmos w=0.45u l=4u ; injector, long to hold its pull on p to 5 to 20 ua
 M8 x pdab VSS VSS sg13_hv_nmos w=0.45u l=1u ; opens the injector path in power-down
 * weak pull-up, switched off in power-down at its supply end
-* Four always-on 20 um devices carry the rest of the length, so that no node of the stack floats in power-down
+* Nine always-on 10 um devices carry the rest of the length, so that no node of the stack floats in power-down
 * and no long gate moves when pda does. A single long device stopped the transient with "timestep too small"
 * when pda rose, and a stack switched by pda on every gate stopped it when pda fell.
-M9a s VSS s1 VDDA sg13_hv_pmos w=0.45u l=20u ; 0.45/100 um in all, 0.2 to 0.8 ua
-M9b s1 VSS s2 VDDA sg13_hv_pmos w=0.45u l=20u
-M9c s2 VSS s3 VDDA sg13_hv_pmos w=0.45u l=20u
-M9d s3 VSS s4 VDDA sg13_hv_pmos w=0.45u l=20u
-M9e s4 pda VDDA VDDA sg13_hv_pmos w=0.45u l=20u ; the switch
+M9a s VSS s1 VDDA sg13_hv_pmos w=0.45u l=10u ; 0.45/100 um in all, 0.2 to 0.8 ua, in the longest lengths the model covers
+M9b s1 VSS s2 VDDA sg13_hv_pmos w=0.45u l=10u
+M9c s2 VSS s3 VDDA sg13_hv_pmos w=0.45u l=10u
+M9d s3 VSS s4 VDDA sg13_hv_pmos w=0.45u l=10u
+M9e s4 VSS s5 VDDA sg13_hv_pmos w=0.45u l=10u
+M9f s5 VSS s6 VDDA sg13_hv_pmos w=0.45u l=10u
+M9g s6 VSS s7 VDDA sg13_hv_pmos w=0.45u l=10u
+M9h s7 VSS s8 VDDA sg13_hv_pmos w=0.45u l=10u
+M9i s8 VSS s9 VDDA sg13_hv_pmos w=0.45u l=10u
+M9j s9 pda VDDA VDDA sg13_hv_pmos w=0.45u l=10u ; the switch
 M10 s n1 VSS VSS sg13_hv_nmos w=5u l=4u ; one unit, outruns the m9 stack about five times
 
 * power-down clamps

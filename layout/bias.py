@@ -261,29 +261,38 @@ pad_m12 = m12.pads("top")
 m12.strap(0, PMOS_TOP - 0.5, to_bus=False)
 m12.strap(1, P_TOP)
 
-# weak pull-up M9a to M9e, five 20 um devices stacked and joined end to end
-X_PULL = 4.6
+# weak pull-up M9a to M9j, ten 10 um devices in two columns of five, joined end to end row by row
+# The chain runs through both devices of a row before it climbs, so that it ends in the top right one, the
+# switch on pda, whose gate is fed from below and clear of the right column's VSS gate track.
+X_PULL = (3.2, 14.6)
 PULL_PITCH = 2.0
-pull = [Mos("pmosHV", X_PULL, MIRROR_ROW + 0.4 + index * PULL_PITCH, 0.45, 20.0) for index in range(5)]
-pads_pull = [device.pads("top") for device in pull]
+rows = [[Mos("pmosHV", x, MIRROR_ROW + 0.4 + index * PULL_PITCH, 0.45, 10.0) for x in X_PULL] for index in range(5)]
+left = [row[0] for row in rows]
+right = [row[1] for row in rows]
+pads_left = [device.pads("top") for device in left]
+pads_right = [device.pads("top") for device in right[:4]]
+pad_switch = right[4].pads("bottom")
+for row in rows:
+    box("Metal1", row[0].stripes[1] - 0.08, row[0].y, row[1].stripes[0] + 0.08, row[0].top)
 for index in range(4):
-    side = 1 if index % 2 == 0 else 0
-    vwire("Metal1", pull[index].stripes[side], pull[index].y, pull[index + 1].top, 0.16)
-pull[4].strap(1, PMOS_TOP - 0.5, to_bus=False)
-x_gates = pull[0].centre()
-for pad in pads_pull[:4]:
-    stack(x_gates, pad, "Metal2", "Metal3")
-vwire("Metal3", x_gates, NMOS_TOP - 0.4, pads_pull[3])
-stack(x_gates, NMOS_TOP - 0.4, "Metal1", "Metal3")
-via("Metal1", pull[0].stripes[0], pull[0].y + 0.225)
-hwire("Metal2", TRACK_S - 0.15, pull[0].stripes[0] + 0.145, pull[0].y + 0.225, 0.29)
-via("Metal2", TRACK_S, pull[0].y + 0.225)
-vwire("Metal3", TRACK_S, pad_m7, pull[0].y + 0.225)
-hwire("Metal2", TRACK_PDA - 0.15, x_gates + 0.145, pads_pull[4], 0.29)
-via("Metal2", TRACK_PDA, pads_pull[4])
+    column, side = (right, 1) if index % 2 == 0 else (left, 0)
+    vwire("Metal1", column[index].stripes[side], column[index].y, column[index + 1].top, 0.16)
+right[4].strap(1, PMOS_TOP - 0.5, to_bus=False)
+for column, pads in ((left, pads_left), (right, pads_right)):
+    x_gates = column[0].centre()
+    for pad in pads:
+        stack(x_gates, pad, "Metal2", "Metal3")
+    vwire("Metal3", x_gates, NMOS_TOP - 0.4, pads[-1])
+    stack(x_gates, NMOS_TOP - 0.4, "Metal1", "Metal3")
+via("Metal1", left[0].stripes[0], left[0].y + 0.225)
+hwire("Metal2", TRACK_S - 0.15, left[0].stripes[0] + 0.145, left[0].y + 0.225, 0.29)
+via("Metal2", TRACK_S, left[0].y + 0.225)
+vwire("Metal3", TRACK_S, pad_m7, left[0].y + 0.225)
+hwire("Metal2", TRACK_PDA - 0.15, right[4].centre() + 0.145, pad_switch, 0.29)
+via("Metal2", TRACK_PDA, pad_switch)
 
 # pda and pdab tracks from the south edge; pdab reaches M12 over the top on Metal4
-vwire("Metal3", TRACK_PDA, 0.2, pads_pull[4])
+vwire("Metal3", TRACK_PDA, 0.2, pad_switch)
 pin("Metal3", "pda", TRACK_PDA, 0.5)
 PDAB_LINE = PMOS_TOP + 1.2
 vwire("Metal3", TRACK_PDAB, 0.2, PDAB_LINE)
