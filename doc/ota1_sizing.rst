@@ -80,12 +80,37 @@ mirror from ``ib`` uses L = 2 um (Mpb 28/2, Mpm 14/2), as do all NMOS sinks. The
 At the operating point the input pair has gds/Id of 0.14 1/V against a lambda of 0.033 1/V, and the simulated
 gain is 85 dB.
 
-The output keeps its gain across the swing. With the amplifier in an inverting gain of one around VCM at
-ss_cold and 3.0 V, the open-loop gain is 83.8 dB at an output of 0.9 V and 84.7 dB at 2.1 V (hand run of a DC
-sweep through the ss_cold model header).
+The output keeps its gain across the swing. With the amplifier in an inverting gain of one (two 10 MOhm
+resistors) around VCM at ss_cold and 3.0 V, the open-loop gain is 84.3 dB at an output of 0.9 V and 85.2 dB at
+2.1 V (hand run of a DC sweep of the schematic through the ss_cold model sections).
 
 The chosen M6 is wider than M4 requires for zero systematic offset. The first-stage output settles about
 0.11 V above the mirror node to match the current of M7, which leaves an offset near 1 mV at the input.
+
+Devices as drawn
+----------------
+
+Every device is split into fingers of at most 10 um, the width that the hv MOS model covers, and every length
+lies within its range (0.45 um NMOS or 0.40 um PMOS to 10 um). OTA2 has the same finger widths and lengths as
+OTA1 in half the fingers. The fingers are merged again, one device with ng fingers, in the netlists that the
+macro's benches simulate.
+
+========== =========== ======= ======== ==========================================================
+Device     W/L (um)    Fingers Finger W Drawn as
+========== =========== ======= ======== ==========================================================
+M1, M2     50/1        8       6.25     four units of two fingers each, common centroid in two rows
+                                        (D A B B A D over D B A A B D) between dummy units
+M3, M4     30/1        4       7.5      two units of two fingers each, D A B B A D over the pair
+M5         24/2        4       6        left of the pair
+Mnb        4/2         1       4        above M5
+Mpb, Mpm   28/2, 14/2  4, 2    7        one row sharing gate and source, Mpm in the last two fingers
+M6         400/0.5     40      10       one row over M7
+M7         128/2       16      8        one row under Cc
+Cc         44.72/22.36                  cap_cmim, two 22.36 um squares side by side, over M7 and its
+                                        substrate ring only
+Rz         2/5.9                        rppd, right of M6
+Clamps     2/0.45      1       2        Mpdib, Mpdnb, Mpdo1 and Mpdout
+========== =========== ======= ======== ==========================================================
 
 Compensation across the corners
 -------------------------------
@@ -101,24 +126,24 @@ take the corner's capacitor and resistor sections (cap_wcs +10 %, res_wcs 286 oh
 ============================================================ ========== ========== ==========
 Quantity                                                     tt         ss_hot     ff_cold
 ============================================================ ========== ========== ==========
-I5, I6                                                       31, 169 uA 33, 183 uA 31, 174 uA
-gm1                                                          276 uS     234 uS     328 uS
-gm6                                                          2.22 mS    1.90 mS    2.63 mS
-gm6 / gm1                                                    8.0        8.1        8.0
+I5, I6                                                       31, 169 uA 33, 182 uA 31, 174 uA
+gm1                                                          278 uS     233 uS     333 uS
+gm6                                                          2.22 mS    1.90 mS    2.64 mS
+gm6 / gm1                                                    8.0        8.1        7.9
 M6 gate capacitance                                          0.50 pF    0.48 pF    0.54 pF
 C1                                                           0.55 pF    0.53 pF    0.59 pF
 Cc                                                           1.50 pF    1.65 pF    1.35 pF
-GBW = gm1 / (2 pi Cc), hand                                  29.3 MHz   22.6 MHz   38.7 MHz
-p2 = gm6 Cc / (2 pi (C1 C2 + Cc (C1 + C2))), C2 = 3.3 pF     69.8 MHz   62.0 MHz   78.5 MHz
-p2 / GBW                                                     2.38       2.74       2.03
+GBW = gm1 / (2 pi Cc), hand                                  29.5 MHz   22.5 MHz   39.3 MHz
+p2 = gm6 Cc / (2 pi (C1 C2 + Cc (C1 + C2))), C2 = 3.3 pF     69.7 MHz   61.9 MHz   78.8 MHz
+p2 / GBW                                                     2.36       2.75       2.01
 Rz, and the zero 1 / (2 pi Cc (Rz - 1/gm6))                  800 ohm,   880 ohm,   720 ohm,
-                                                             304 MHz    272 MHz    347 MHz
-zero / GBW                                                   10.4       12.1       9.0
-Slew rate, hand I5 / Cc                                      20.4 V/us  20.2 V/us  23.3 V/us
-Slew rate, simulated (20 to 80 % of a 1 V step)              21.2 V/us  20.5 V/us  24.3 V/us
-Simulated DC gain                                            85.4 dB    84.7 dB    85.6 dB
-Simulated unity-gain frequency                               25.4 MHz   19.9 MHz   32.9 MHz
-Simulated phase margin                                       66.0 deg   68.8 deg   62.8 deg
+                                                             303 MHz    273 MHz    345 MHz
+zero / GBW                                                   10.3       12.1       8.8
+Slew rate, hand I5 / Cc                                      20.4 V/us  20.0 V/us  23.3 V/us
+Slew rate, simulated (20 to 80 % of a 1 V step)              21.0 V/us  20.3 V/us  24.2 V/us
+Simulated DC gain                                            85.2 dB    84.4 dB    85.4 dB
+Simulated unity-gain frequency                               25.6 MHz   19.8 MHz   33.3 MHz
+Simulated phase margin                                       66.1 deg   68.9 deg   62.8 deg
 ============================================================ ========== ========== ==========
 
 The simulated unity-gain frequency lies 12 to 15 % under the hand GBW at every corner, because part of the
@@ -130,34 +155,38 @@ larger than 1/gm6 at every corner, so the zero lies in the left half-plane, wher
 from GBW (9 to 12 times) no longer matters for the margin. Meeting gm6 >= 10 gm1 by sizing would take I6 from
 170 uA to about 265 uA, past the 220 uA budget, for no gain in margin, so M6 and M7 are not resized.
 
-GBW rises 1.32 times from tt to ff_cold and p2 only 1.12 times. With p2 near twice GBW, plain Miller
+GBW rises 1.33 times from tt to ff_cold and p2 only 1.13 times. With p2 near twice GBW, plain Miller
 compensation leaves too little margin. The ota1_ac deck at ff_cold on a copy of the cell with Cc connected
-directly to the first-stage output (no Rz) reads 52.9 degrees. Rz = 800 ohm, about twice 1/gm6, puts the zero
+directly to the first-stage output (no Rz, the planted fault tests/faults/ota1_cc_bypasses_rz.patch, on the
+merged extraction) reads 52.9 degrees. Rz = 800 ohm, about twice 1/gm6, puts the zero
 near 300 MHz in the left half-plane and restores 62.8 degrees. The pole of Rz with C1 lies near 350 MHz.
 
 Results
 -------
 
-Each figure below was printed by ``signoff sim signoff/dsm.toml BENCH --corner CORNER -j 1 --schematic`` from
-the project root on the cells in cells/. Since OTA1 is drawn, ota1_ac and ota1_offset without ``--schematic``
+Each figure below was printed by ``signoff sim signoff/dsm.toml BENCH --corner CORNER -j 2 --schematic`` from
+the project root on the cells in cells/, with the finger counts of the table above. Since OTA1 is drawn, ota1_ac and ota1_offset without ``--schematic``
 simulate its extraction, and the README gives those figures. Both decks take their bias current from the bias cell, with the unused bias
 output loaded by a copy of the other amplifier's mirror diode.
 
 ========= ========= ============= ============= =============
 Bench     Corner    gain_db       ugf_mhz       pm_deg
 ========= ========= ============= ============= =============
-ota1_ac   tt        85.4          25.4          66.0
-ota1_ac   ss_hot    84.7          19.9          68.8
-ota1_ac   ss_cold   85.5          21.7          69.1
-ota1_ac   ff_cold   85.6          32.9          62.8
-ota2_ac   tt        85.4          25.6          70.8
-ota2_ac   ss_hot    84.6          20.1          73.1
-ota2_ac   ss_cold   85.4          21.6          73.4
-ota2_ac   ff_cold   85.6          33.1          68.0
+ota1_ac   tt        85.2          25.6          66.1
+ota1_ac   ss_hot    84.4          19.8          68.9
+ota1_ac   ss_cold   85.3          22.0          69.1
+ota1_ac   ff_cold   85.4          33.3          62.8
+ota2_ac   tt        85.2          25.9          70.9
+ota2_ac   ss_hot    84.4          20.2          73.2
+ota2_ac   ss_cold   85.2          21.9          73.4
+ota2_ac   ff_cold   85.4          33.6          68.0
 ========= ========= ============= ============= =============
 
-``signoff sim signoff/dsm.toml ota1_offset --corner tt --samples 30 -j 1 --schematic`` gives a mean offset of
-0.97 mV and a sigma of 1.78 mV, so mean +/- 3 sigma spans -4.37 mV to 6.30 mV.
+``signoff sim signoff/dsm.toml ota1_offset --corner tt --samples 30 -j 2 --schematic`` gives a mean offset of
+0.86 mV and a sigma of 1.41 mV, so mean +/- 3 sigma spans -3.36 mV to 5.08 mV. Thirty samples estimate sigma
+to about 13 %, and a netlist that lists its devices in another order draws other samples. On the merged
+extraction, 300 samples (the same command with ``--samples 300`` and without ``--schematic``) give a mean of
+0.95 mV and a sigma of 1.56 mV.
 
 References
 ----------
