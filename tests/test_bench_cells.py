@@ -22,7 +22,7 @@ def test_other_cards_are_kept():
 
 @pytest.mark.parametrize("name, cells", [("int1_charge_cells", ["ls_up_clk", "clkgen", "int2_sc"]),
                                          ("int2_charge_cells", ["ls_up_clk", "clkgen", "int1_sc"]),
-                                         ("clkgen_alone_cells", ["ls_up_clk"]),
+                                         ("clkgen_alone_cells", ["ls_up_clk", "int1_sc", "int2_sc", "comp"]),
                                          ("ota1_alone_cells", ["bias"])])
 def test_committed_bench_cells_are_current(name, cells):
     committed = (ROOT / "benches" / f"{name}.spice").read_text()
