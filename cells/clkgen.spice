@@ -3,17 +3,22 @@
 Mc1 ckb clka VSS VSS sg13_hv_nmos w=0.6u l=0.45u ; one nor input
 Mc2 ckb clka VDDA VDDA sg13_hv_pmos w=1.2u l=0.45u ; twice the nmos
 
-* phase 1 enable, nor of ckb and p2d
+* phase 1 enable, nor of ckb, p2d and both selects
+* Phase 1 waits for the selects as well as p2d, since the selects carry more switch gates than p2d and fall later.
 Ma1 n1 ckb VSS VSS sg13_hv_nmos w=0.6u l=0.45u ; parallel pull-down, single width
 Ma2 n1 p2d VSS VSS sg13_hv_nmos w=0.6u l=0.45u ; as Ma1
-Ma3 xa ckb VDDA VDDA sg13_hv_pmos w=2.4u l=0.45u ; two in series, so four times the nmos
-Ma4 n1 p2d xa VDDA sg13_hv_pmos w=2.4u l=0.45u ; as Ma3
+Ma5 n1 seln VSS VSS sg13_hv_nmos w=0.6u l=0.45u ; as Ma1
+Ma6 n1 selp VSS VSS sg13_hv_nmos w=0.6u l=0.45u ; as Ma1
+Ma3 xa ckb VDDA VDDA sg13_hv_pmos w=3u l=0.45u ; four in series, at the width of the driver pmos
+Ma4 ya p2d xa VDDA sg13_hv_pmos w=3u l=0.45u ; as Ma3
+Ma7 za seln ya VDDA sg13_hv_pmos w=3u l=0.45u ; as Ma3
+Ma8 n1 selp za VDDA sg13_hv_pmos w=3u l=0.45u ; as Ma3
 
 * phase 2 enable, nor of clka and p1d
 Mb1 n2 clka VSS VSS sg13_hv_nmos w=0.6u l=0.45u ; as Ma1
 Mb2 n2 p1d VSS VSS sg13_hv_nmos w=0.6u l=0.45u ; as Ma1
-Mb3 xb clka VDDA VDDA sg13_hv_pmos w=2.4u l=0.45u ; as Ma3
-Mb4 n2 p1d xb VDDA sg13_hv_pmos w=2.4u l=0.45u ; as Ma3
+Mb3 xb clka VDDA VDDA sg13_hv_pmos w=2.4u l=0.45u ; two in series, so four times the nmos
+Mb4 n2 p1d xb VDDA sg13_hv_pmos w=2.4u l=0.45u ; as Mb3
 
 * phase 1 delay to the top-plate phase
 Md1 e1b n1 VSS VSS sg13_hv_nmos w=0.3u l=3u ; long, sets the non-overlap gap
@@ -30,10 +35,10 @@ Mp5 p1 e1x VSS VSS sg13_hv_nmos w=1.5u l=0.45u ; as Mp3
 Mp6 p1 e1x VDDA VDDA sg13_hv_pmos w=3u l=0.45u ; as Mp4
 
 * phase 1 delay to the bottom-plate phase
-Md5 f1b e1 VSS VSS sg13_hv_nmos w=0.3u l=1.6u ; top-plate to bottom-plate delay, no longer than needed since all of it is dead time
-Md6 f1b e1 VDDA VDDA sg13_hv_pmos w=0.6u l=1.6u ; twice the nmos for equal edges
-Md7 f1 f1b VSS VSS sg13_hv_nmos w=0.3u l=1.6u ; as Md5
-Md8 f1 f1b VDDA VDDA sg13_hv_pmos w=0.6u l=1.6u ; as Md6
+Md5 f1b e1 VSS VSS sg13_hv_nmos w=0.3u l=2u ; top switch off over 1 ns before the bottom one starts at ff_cold, no longer since all of it is dead time
+Md6 f1b e1 VDDA VDDA sg13_hv_pmos w=0.6u l=2u ; twice the nmos for equal edges
+Md7 f1 f1b VSS VSS sg13_hv_nmos w=0.3u l=2u ; as Md5
+Md8 f1 f1b VDDA VDDA sg13_hv_pmos w=0.6u l=2u ; as Md6
 
 * phase 1 bottom-plate drivers
 Mq1 f1x f1 VSS VSS sg13_hv_nmos w=0.6u l=0.45u ; as Mp1
@@ -58,10 +63,10 @@ Mr5 p2 e2x VSS VSS sg13_hv_nmos w=1.5u l=0.45u ; as Mp3
 Mr6 p2 e2x VDDA VDDA sg13_hv_pmos w=3u l=0.45u ; as Mp4
 
 * phase 2 delay to the bottom-plate phase
-Md13 f2b e2 VSS VSS sg13_hv_nmos w=0.3u l=1.6u ; as Md5
-Md14 f2b e2 VDDA VDDA sg13_hv_pmos w=0.6u l=1.6u ; as Md6
-Md15 f2 f2b VSS VSS sg13_hv_nmos w=0.3u l=1.6u ; as Md5
-Md16 f2 f2b VDDA VDDA sg13_hv_pmos w=0.6u l=1.6u ; as Md6
+Md13 f2b e2 VSS VSS sg13_hv_nmos w=0.3u l=2u ; as Md5
+Md14 f2b e2 VDDA VDDA sg13_hv_pmos w=0.6u l=2u ; as Md6
+Md15 f2 f2b VSS VSS sg13_hv_nmos w=0.3u l=2u ; as Md5
+Md16 f2 f2b VDDA VDDA sg13_hv_pmos w=0.6u l=2u ; as Md6
 
 * phase 2 bottom-plate drivers
 Ms1 f2x f2 VSS VSS sg13_hv_nmos w=0.6u l=0.45u ; as Mp1
@@ -86,9 +91,9 @@ Ml8 dx f1 dl VDDA sg13_hv_pmos w=0.3u l=0.45u ; as Ml7
 * reference select to VREFP, p2d and d
 Mt1 selpb f2 wt1 VSS sg13_hv_nmos w=1.2u l=0.45u ; two in series, so twice the inverter width
 Mt2 wt1 dl VSS VSS sg13_hv_nmos w=1.2u l=0.45u ; as Mt1
-Mt3 selpb f2 VDDA VDDA sg13_hv_pmos w=2u l=0.45u ; select falls no later than p2d
+Mt3 selpb f2 VDDA VDDA sg13_hv_pmos w=2u l=0.45u ; sized for the edge alone, since phase 1 waits for the select
 Mt4 selpb dl VDDA VDDA sg13_hv_pmos w=2u l=0.45u ; as Mt3
-Mt5 selp selpb VSS VSS sg13_hv_nmos w=1u l=0.45u ; 50 fF of switch gates, kept ahead of p2d
+Mt5 selp selpb VSS VSS sg13_hv_nmos w=1u l=0.45u ; 3 um of switch gates and 25 fF of route
 Mt6 selp selpb VDDA VDDA sg13_hv_pmos w=2u l=0.45u ; twice the nmos
 
 * reference select to VREFN, p2d and not d
