@@ -31,7 +31,7 @@ made yet is marked as such. Figures name their runs in the README and the docume
    * - R3
      - serious
      - The bias start-up conducts into the power-down clamps at ff, 125 C, 3.6 V, five times the 2 uA limit.
-     - pda holds the sense node at its started level and opens a switch in series with the injector. The weak sense pull-up (five 0.45/20 um PMOS in series) still draws about 0.4 uA while the bias runs, and nothing in power-down.
+     - pda holds the sense node at its started level and opens a switch in series with the injector. The weak sense pull-up (ten 0.45/10 um PMOS in series) still draws about 0.4 uA while the bias runs, and nothing in power-down.
      - pd_current at ff, 125 C, 3.6 V prints the start-up branch current (2.3 pA) beside the supply currents (0.018 uA on VDDA). startup runs at both ramps at every corner. The modulator's wake-up shows the gated start-up firing at all four corners (README, results of the final CI run).
    * - R4
      - serious

@@ -418,3 +418,29 @@ alone while the changed copies moved every layer at once. The cases now hold a M
 between signal nets, a diode-connected NMOS, devices differing only in width or length and dummies of both
 kinds, the very-wide thresholds on every metal and the exclusions, and tests/mutants.py changes one layer or
 rule a copy.
+
+Devices outside the model's valid range
+---------------------------------------
+
+The kit's hv MOS model is valid from 0.45 um (NMOS) or 0.40 um (PMOS) to 10 um of length and from 0.30 to 10 um
+a finger, and 18 devices lay outside it: nine in ota1 and four in ota2 at 12 to 20 um a finger, and the five
+0.45/20 um PMOS of bias's start-up pull-up, whose current was therefore extrapolated. The amplifiers now keep
+their total widths in more fingers (M6 of ota1 in 40 fingers of 10 um, the input pair in units of two 6.25 um
+fingers), and the pull-up is ten 0.45/10 um devices, the same 100 um, which settle in 0.20 us at tt and 0.67 us at
+ss_hot after the 1 us ramp (``signoff run signoff/bias.toml``). OTA1's gain fell by 0.2 dB at every corner on
+the schematic as on the extraction, from the model's finger-count terms, and its margin rose by 0.1 to 0.3
+degree (``signoff sim signoff/dsm.toml ota1_ac --corner tt,ss_hot,ss_cold,ff_cold``). In a deck of the bias cell
+alone woken from power-down with 10 ns pda edges, the five 20 um devices stopped with "timestep too small" on pda
+at tt and at ss -40 C, and the ten 10 um devices did not. scripts/device_range.py now reads the range from the
+model's header and checks every MOS card of cells/, top/ and the merged extractions (``make range``).
+
+Reference selects falling after p2d
+-----------------------------------
+
+The clkgen benches loaded p2d with 150 fF where the macro has 20 fF of route and one switch gate, which opened
+phase 1 late enough to hide the selects falling 0.58 ns (ff_cold) to 1.38 ns (ss_hot) after p2d. With the core's
+loads, the gap from a select to p1 was 2.96 ns at ff_cold, against the 3.34 ns that the old bench gave. The phase-1
+enable is now a NOR of ckb, p2d, selp and seln, and the gap reads 3.62 ns (``signoff sim signoff/dsm.toml
+clkgen_timing --corner ff_cold``). The same benches showed 0.73 ns from a top switch finishing its edge to a
+bottom switch starting its own. The bottom-plate delay devices went back from 1.6 to 2 um, which gives 1.20 ns
+at ff_cold and 16.98 ns of dead time at ss_hot.

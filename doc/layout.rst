@@ -38,14 +38,16 @@ from the final CI run.
 ota1 and ota2
 -------------
 
-The input pair M1 and M2 is split into units of 12.5/1 um (ota2: 6.25/1 um) in two rows, D A B B A D over D B A A
-B D, with a dummy at each row end, so the pair is common-centroid in both directions. The gate and drain buses are
-mirrored between the rows. The PMOS mirror M3 and M4 is interdigitated as D M3 M4 M4 M3 D. Mpb and Mpm share one
-three-finger PCell. A p-tap ring with columns between the NMOS groups ties the substrate to VSS, and an n-tap
-ring with columns inside one NWell ties the PMOS wells to VDDA. One thick-oxide rectangle covers every device. Cc
-(31.62 um square, ota2 22.36 um) is placed over the second-stage sink M7 and its substrate ring, so its bottom
-plate (out) couples only to out, VSS and a little of nb. Rz (rppd) sits beside the PMOS ring next to o1. ota2
-keeps ota1's plan in x with every finger halved, so it is as wide as ota1 and about 60 % as tall.
+The input pair M1 and M2 is split into units of two 6.25/1 um fingers (ota2: one) in two rows, D A B B A D over
+D B A A B D, with a dummy unit at each row end, so the pair is common-centroid in both directions. The gate and
+drain buses are mirrored between the rows. The PMOS mirror M3 and M4 is interdigitated as D M3 M4 M4 M3 D in
+units of two 7.5/1 um fingers (ota2: one). Mpb and Mpm share one six-finger PCell (ota2: three). A p-tap ring
+with columns between the NMOS groups ties the substrate to VSS, and an n-tap ring with columns inside one NWell
+ties the PMOS wells to VDDA. One thick-oxide rectangle covers every device. Cc (two 22.36 um squares side by
+side, ota2 one) is placed over the second-stage sink M7 and its substrate ring, so its bottom plate (out)
+couples only to out, VSS and a little of nb. Rz (rppd) sits beside the PMOS ring next to o1. ota2 has ota1's
+finger widths and lengths in half the fingers, so every finger of both lies within the model's 10 um, and ota1
+is about 1.7 times as wide as ota2 and as tall.
 
 The NMOS bias line nb runs between VSS lines away from the inputs: a VSS line on Metal2 between the nb bus and the
 gate buses of the pair, and a VSS track on Metal3 between the nb track and the inn track (x1). Before, nb ran
@@ -117,7 +119,7 @@ Two NMOS rows of 5/4 um units at a 5.2 um pitch carry the beta multiplier and it
 Each row has one gate bar, joined to M1's drain by a Metal3 track over the centre unit. The rppd is folded by its
 PCell into six stripes of 12.725 um east of the rows, and the schematic gives the same length and bend count,
 since the kit's model adds 0.727 um a bend and the six stripes then simulate as the plan's 80 um. Above the NMOS
-rows, in one well, stand the start-up pull-up (five 0.45/20 um devices end to end), M12, and M3 and M4 as
+rows, in one well, stand the start-up pull-up (ten 0.45/10 um devices in two columns of five, ending in the pda switch), M12, and M3 and M4 as
 D A B B A D in 2/4 um units. The rows are the start-up of the plan's table: settling after the 1 us and 100 us
 ramps (the specification's 5 us) and ib1 within 5 to 20 uA (benches/startup.sp, the same deck as the locked
 startup row).
@@ -135,12 +137,15 @@ empty track beside each, run on a Metal3 bus south of the VSS rail, and the twel
 and db are labelled at the west edge as one bus. VSS and VDDA are Metal1 rails over rows of p-taps and n-taps.
 The extraction gives 4 to 8 fF on each delay-chain node (e1, f1, f1b, e2, f2).
 
-The rows are the non-overlap gap and the dead time on the extraction, with clka through a schematic ls_up_clk,
-whose edges and duty-cycle error enter the dead time (benches/clkgen_alone.sp). The first drawings missed the
-dead-time row and the bottom-plate delay devices were shortened from 2 to 1.6 um (doc/failures.rst). That
-delay adds to the dead time only, so the gap stays as it was, while the delay from p1 to p1d falls to 1.46 ns
-at ff_cold (2.20 ns at tt) in the macro's bench. No row checks that delay, and the drivers were sized to
-switch their 150 fF of switch gates in about 1 ns.
+The four-input NOR that opens phase 1 (ckb, p2d, selp and seln) stands between phase 1's top-plate drivers and
+the clock inverter. Its series nodes alternate between two channel tracks, so the channel holds 23 tracks.
+
+The rows are the non-overlap gap, the dead time and the margin from a top-plate switch finishing its edge to the
+bottom-plate switch starting its own, on the extraction, with clka through a schematic ls_up_clk, whose edges
+and duty-cycle error enter the dead time, and every phase loaded by the switch gates of int1_sc, int2_sc and the
+comparator and by the core's estimated routes (benches/clkgen_alone.sp). The gap is measured to the later of p2d
+and the falling select. The bottom-plate delay devices are 2 um long (doc/failures.rst), and the delay from p1
+to p1d is 1.90 ns at ff_cold and 2.90 ns at tt in the macro's bench.
 
 Level shifters
 --------------
