@@ -27,6 +27,16 @@ def track_y(net):
     return TRACK_LOW + TRACK_PITCH * TRACKS.index(net)
 
 
+PARTNER = {first: second for pair in PAIRS for first, second in (pair, pair[::-1])}
+
+
+def riser_end(net, nmos):
+    # a riser of a paired net runs on to its partner's track where that lies farther from the row, so both
+    # nets cross the same tracks
+    ys = [track_y(net), track_y(PARTNER.get(net, net))]
+    return max(ys) if nmos else min(ys)
+
+
 taps = {net: [] for net in TRACKS if net != "shield"}
 
 
@@ -72,18 +82,18 @@ class Device:
             if net is None:
                 continue
             end = NTOP if self.nmos else PBOT
-            y = track_y(net)
-            box("Metal1", stripe - 0.08, min(y, end), stripe + 0.08, max(y, end))
+            y, reach = track_y(net), riser_end(net, self.nmos)
+            box("Metal1", stripe - 0.08, min(reach, end), stripe + 0.08, max(reach, end))
             via1(stripe, y)
             taps[net].append(stripe)
         if self.gate is None:
             return
         bar = self.bar()
-        y = track_y(self.gate)
+        y, reach = track_y(self.gate), riser_end(self.gate, self.nmos)
         via1(self.centre, bar)
         box("Metal2", self.centre - 0.145, bar - 0.26, self.centre + 0.145, bar + 0.26)
         via2(self.centre, bar)
-        box("Metal3", self.centre - 0.145, min(y, bar), self.centre + 0.145, max(y, bar))
+        box("Metal3", self.centre - 0.145, min(reach, bar), self.centre + 0.145, max(reach, bar))
         via2(self.centre, y)
         taps[self.gate].append(self.centre)
 
@@ -97,6 +107,8 @@ def pmos(x, w, l, nets, gate):
 
 
 # input pair, D A B B A D about the axis; A is M2 (inp, ap), B is M3 (inn, an)
+# The drains of neighbouring A and B units face each other across the gaps and the tail stripes face a dummy or
+# each other, so ap and an see the same neighbours.
 UNIT_PITCH = 3.3
 PAIR_X = 8.0
 pair = []
@@ -108,7 +120,7 @@ for position, kind in enumerate("DABBAD"):
         box("Metal1", unit.stripes[0] - 0.08, RAIL_LOW + 0.5, unit.stripes[1] + 0.08, NTOP)
         continue
     drain = "ap" if kind == "A" else "an"
-    nets = ["tail", drain] if position < 3 else [drain, "tail"]
+    nets = ["tail", drain] if (kind == "A") == (position < 3) else [drain, "tail"]
     unit = nmos(x, 2.0, 2.0, nets, None)  # half of M2 or M3 (4u/2u)
     unit.wire()
     bar = unit.bar()
@@ -184,6 +196,8 @@ taps["VSS"].append(WEST)
 taps["VDDA"].append(WEST + 0.8)
 for net in ("clk", "d", "db"):
     taps[net].append(EAST - 0.4)
+# clk starts west of M12, so the risers of M12 cross it as those of M14 do
+taps["clk"].append(M13_X + 0.15)
 for first, second in PAIRS:
     taps[first] = taps[second] = taps[first] + taps[second]
 for net, xs in taps.items():
