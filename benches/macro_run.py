@@ -46,7 +46,9 @@ OPTIONS = "reltol=2e-4"
 # control, so the co-simulated deck keeps the trtol that the transistor deck runs at.
 XSPICE_TRTOL = 7
 RAMP = 100e-9
-SAVED = ["v(dout)", "v(ready)", "v(vin)", "v(vcm)", "v(xdut.xcore.ib1)", "v(xdut.xcore.v1)", "i(vdda)", "i(vddd)"]
+# the last four are the comparator's clock, inputs and decision, for measure.comparator
+SAVED = ["v(dout)", "v(ready)", "v(vin)", "v(vcm)", "v(xdut.xcore.ib1)", "v(xdut.xcore.v1)", "i(vdda)", "i(vddd)",
+         "v(xdut.xcore.p1)", "v(xdut.xcore.v2)", "v(xdut.xcore.vcm_comp)", "v(xdut.xcore.d)"]
 
 
 @dataclass

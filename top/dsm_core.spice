@@ -17,8 +17,14 @@ xint1 VDDA VSS vin vcm vrefp vrefn x1 v1 p1 p1b p1d p1db p2 p2b selp selpb seln 
 xint2 VDDA VSS v1 vcm vrefp vrefn x2 v2 p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb rst rstb int2_sc
 
 * quantizer and phases
-xcomp VDDA VSS v2 vcm p1 d db comp
+xcomp VDDA VSS v2 vcm_comp p1 d db comp
 xclk VDDA VSS clka d db p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb clkgen
+
+* quiet copy of vcm for the comparator
+* The top plates kick vcm through its source by up to 40 mV for a few ns at the edge that fires the comparator.
+* 0.5 us is long against that kick and short against the 12.5 us of the reset clocks.
+XRcomp vcm vcm_comp VSS rppd w=0.5u l=20u b=11 ; 127 kohm, twelve stripes, 248 um with the bends
+XCcomp vcm_comp VSS cap_cmim w=51.6u l=51.6u ; 4 pf, the comparator's 30 fc of kickback is 8 mv, 3 mv at the next edge
 
 * estimated wire loads, 0.1 ff per um of route
 cw_p1 p1 VSS 30f
@@ -39,6 +45,7 @@ cw_x2 x2 VSS 5f
 cw_v2 v2 VSS 10f
 cw_vin vin VSS 20f
 cw_vcm vcm VSS 40f
+cw_vcm_comp vcm_comp VSS 5f
 cw_vrefp vrefp VSS 30f
 cw_vrefn vrefn VSS 30f
 cw_ib1 ib1 VSS 10f
