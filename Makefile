@@ -8,7 +8,7 @@ JOBS ?= 4
 CROSSINGS := ss_cold_hv,ss_hot_hv,ff_hot_lv,ff_cold_lv,tt_passives_bcs,tt_passives_wcs
 BLOCK_BENCHES := ota1_ac ota2_ac ota1_offset comp_offset startup clkgen_timing ls_up_timing
 # each drawn leaf's own bench, on its own configuration
-LEAF_BENCHES := ota2:ota2_alone_ac int2_sc:int2_charge comp:comp_decision bias:startup clkgen:clkgen_alone \
+LEAF_BENCHES := ota2:ota2_alone_ac int2_sc:int2_charge int2_sc:int2_gain comp:comp_decision bias:startup clkgen:clkgen_alone \
 	ls_up:ls_up_alone ls_up_clk:ls_up_clk_alone ls_dn:ls_dn_alone
 comma := ,
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 # what the tests read besides the scripts themselves
-TREES = ["scripts", "tests", "layout", "cells", "top"]
+TREES = ["scripts", "measure", "tests", "layout", "cells", "top"]
 
 
 def wide(layer, rule):
@@ -96,10 +96,24 @@ RANGE = [
     ("lv file read for hv", '"hv": "sg13g2_moshv_parm.lib"', '"hv": "sg13g2_moslv_parm.lib"'),
 ]
 
+COMPARATOR = [
+    ("clock edge at a quarter swing", "edges = rising_edges(times, clock, vdd / 2)",
+     "edges = rising_edges(times, clock, vdd / 4)"),
+    ("agreement taken for disagreement", '"disagree": held != (inputs > 0)', '"disagree": held == (inputs > 0)'),
+    ("decision read after it changes", "held = np.interp(edges[1:] - 1e-9,", "held = np.interp(edges[1:] + 20e-9,"),
+    ("kick against twice vcm", "kicks = np.interp(instants, times, negative) - vcm",
+     "kicks = np.interp(instants, times, negative) - 2 * vcm"),
+    ("kick in half millivolts", '"kick_max_mv": float(np.max(result["kicks"])) * 1e3',
+     '"kick_max_mv": float(np.max(result["kicks"])) * 2e3'),
+    ("inputs with the sign swapped", "inputs = np.interp(instants, times, positive) - np.interp(instants, times, negative)",
+     "inputs = np.interp(instants, times, negative) - np.interp(instants, times, positive)"),
+]
+
 TARGETS = [
     ("scripts/rules.py", ["tests/test_rules.py", "tests/test_rules_drawn.py"], RULES),
     ("scripts/merge_fingers.py", ["tests/test_merge_fingers.py"], MERGE),
     ("scripts/device_range.py", ["tests/test_device_range.py"], RANGE),
+    ("measure/comparator.py", ["tests/test_comparator.py"], COMPARATOR),
 ]
 
 
