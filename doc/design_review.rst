@@ -5,7 +5,8 @@ The plan was reviewed before design work by reading and hand calculation, and th
 into it. A second reading of the plan and the specification added cases C1 to C3, and a review of the first
 landing and of the plan for the corners and the drawn leaves added R12 to R21. A review of the plan beyond
 the specification (every leaf drawn, the macro drawn whole with its views, the decimation filter) added R22 to
-R26. Every row has its test or run, or says that the part it covers is not built yet. The table gives each failing
+R26, and a review of the landing with every leaf drawn, which rebuilt the ten GDS and reran benches on both
+forms of the extraction, added L1 to L11. Every row has its test or run, or says that the part it covers is not built yet. The table gives each failing
 case, its severity, the fix or the reason for none, and the test or run that covers it. A run that has not been
 made yet is marked as such. Figures name their runs in the README and the documents cited.
 
@@ -107,7 +108,7 @@ made yet is marked as such. Figures name their runs in the README and the docume
      - serious
      - A circuit fault that patches only the schematic of a drawn leaf is not simulated once the extraction is.
      - The OTA1 compensation fault patches layout/ota1.py and cells/ota1.spice together, and the fault's build rebuilds the GDS.
-     - ``signoff run signoff/dsm.toml --only faults`` catches it at ota1_pm on the extraction (52.9 degrees at ff_cold). The model fault sits in int2_sc, which stays schematic: Cs2 and Cr2 exchange their sizes, sized beforehand on the ideal loop to read 68.7 dB, and the model reads 68.4 to 68.7 dB at the four corners, caught by sndr.
+     - ``signoff run signoff/dsm.toml --only faults`` catches it at ota1_pm on the extraction (52.9 degrees at ff_cold). The model fault sits in int2_sc, which was schematic when it was planted and is now drawn, so it patches the layout script and the schematic together: the second unit of Cs2 is joined to Cr2's bottom plate, and the model reads 68.4 to 69.0 dB at the four corners, caught by sndr, and the leaf's own a2 and a2 b2 rows catch it as well.
    * - R16
      - minor
      - The capacitor ratio of the extracted int1_sc reads 1/4 by construction, so a row on it cannot fail.
@@ -163,3 +164,58 @@ made yet is marked as such. Figures name their runs in the README and the docume
      - A transistor run holds 286 bits after READY, less than the decimation filter's span in any mode, so no word comes from steady-state bits only.
      - The bit-exact row runs on the model's bitstreams, and the modulator bench may run the filter on its own bits only as start-up coverage, labelled so.
      - Not made yet: the decimation filter is not built.
+   * - L1
+     - serious
+     - 18 devices lay outside the kit model's valid range (L 0.45 or 0.40 to 10 um, W 0.30 to 10 um a finger): nine in ota1 and four in ota2 at 12 to 20 um a finger, and bias's five 0.45/20 um start-up pull-ups, whose current was extrapolated.
+     - The amplifiers keep their widths in more fingers, and the pull-up is ten 0.45/10 um devices in series. Both leaves redrawn.
+     - tests/test_device_range.py reads every MOS card of cells/ and top/ against the range in the model's header, with just-outside cases in tests/cases/device_range.spice. ``make range`` (in ``make check``) adds the merged extractions. The leaves' rows and the macro's in the final CI run (README).
+   * - L2
+     - serious
+     - The kit's DRC deck joins NWell nets through the devices' diffusion, so NW.b1 never fires between the VDDD and VDDA wells of a shifter, which were drawn exactly 1.8 um apart.
+     - scripts/rules.py measures NW.b1 between wells on their taps' nets, and the shifters' wells stand 2.3 um apart. Written in doc/layout.rst, since signoff asks for the removal of a pending row under which nothing fails.
+     - tests/test_rules.py: wells 1.79 and 1.81 um apart, wells of one net, an untapped well, wells joined only by P+ diffusion. tests/test_rules_drawn.py: ls_up as drawn (2.3 um, pass) and patched to 1.7 um (violation), the patch passing the deck's DRC and LVS. ``make rules`` on every GDS.
+   * - L3
+     - serious
+     - tests/test_merge_fingers.py passed with copies of the merge that took any device on two nets for a dummy, dropped capacitors between signal nets or merged devices differing only in length, which on the real extractions drops Cs1, Ci1, Cc and every diode-connected mirror.
+     - Cases with a MIM and a wiring capacitance between signal nets, a diode-connected NMOS, devices differing only in width or length, and dummies of both kinds.
+     - ``make mutants`` (tests/mutants.py, in ``make check``) runs the tests against each changed copy and prints the count caught (README).
+   * - L4
+     - minor
+     - A merged group written as one device with ng = N carries N times its fingers' gate resistance, and OTA1's folded white noise read 24.95 against 24.18 nV/rtHz on signoff's extraction at tt.
+     - A group is one finger with m = N, whose mismatch sigma is that of the group's area, as with ng.
+     - block_params and ota1_offset on both forms and on signoff's extraction (doc/simulation_time.rst).
+   * - L5
+     - serious
+     - The rule tests held the very-wide rule on Metal3 alone and the changed copies moved every layer at once, so a copy with one layer's very-wide space, width or run moved passed, and the inductor, nSD-block and pwell-block exclusions and the missing tie or metal had no case.
+     - Cases on every metal and for each exclusion and missing layer, and one changed copy a layer.
+     - ``make mutants``, as L3.
+   * - L6
+     - serious
+     - int2_sc's own row measured charge injection alone and read -0.070 mV with Cs2 and Cr2 exchanged against -0.108 mV without, both inside +/- 2 mV.
+     - Rows for a2 and a2 b2 measured as charge ratios on the extraction, within 2 % of 1/2 and 1/4.
+     - spec:int2_a2 and spec:int2_a2b2 in signoff/int2_sc.toml at every corner, and the exchange fault caught by both (doc/layout.rst).
+   * - L7
+     - minor
+     - The limits files of ota2, comp, ls_up, ls_up_clk and ls_dn said they took the macro's corners but held three of four.
+     - ss_cold added to each.
+     - The five configurations in the final CI run.
+   * - L8
+     - minor
+     - comp's ap drain risers stood 0.92 um from the tail risers while the an risers stood together (0.446 against 0.161 fF to tail).
+     - The two sides routed alike.
+     - The extraction's couplings before and after in doc/layout.rst, comp_decision and comp_offset in the final CI run.
+   * - L9
+     - serious
+     - The reference selects fell after p2d while phase 1 waited for p2d alone, so the smallest gap in the macro was a select to p1, 2.96 ns at ff_cold, hidden in the timing bench by 150 fF on p2d where the macro has about 20 fF and one gate.
+     - Phase 1 waits for p2d and both selects. The timing benches carry the switch gates of int1_sc, int2_sc and the comparator and the core's route estimates, and the gap is measured to the selects.
+     - clock_gap in signoff/dsm.toml and clkgen_gap in signoff/clkgen.toml at every corner (3.62 ns at ff_cold in ``signoff sim signoff/dsm.toml clkgen_timing``, doc/failures.rst).
+   * - L10
+     - serious
+     - From a top-plate switch finishing its edge to the bottom-plate switch starting its own there were 0.73 to 0.76 ns at ff_cold, the smallest timing margin of the macro, with no row.
+     - The bottom-plate delay devices at 2 um, and a row.
+     - clkgen_plate_margin in signoff/clkgen.toml, 1 ns min at every corner.
+   * - L11
+     - minor
+     - The comparator's inn was VCM, which the top plates kick through its 100 Ohm source at the edge that fires the comparator (-23 to +41 mV at ff_cold), and decisions disagreed with the sign of v2 - VCM.
+     - A quiet copy of VCM for the comparator, a 127 kOhm rppd and a 4 pF cap_cmim inside the core (0.5 us).
+     - The modulator at ff_cold before and after, read by measure/comparator.py: the kick 2 ns after phase 1 rises fell from -41.6 to +40.5 mV to +0.37 to +1.94 mV, and the decisions that disagree with the sign of v2 - VCM from 6 to 1 of 286.

@@ -20,13 +20,15 @@ keys in signoff/dsm.toml put all ten extractions into every macro bench, so the 
 ================ ========== =============================================================== ====================
 Leaf             Area (um2) Own row on the extraction                                       Limit
 ================ ========== =============================================================== ====================
-ota1             4,210      phase margin into 3 pF                                          55 deg min
+ota1             4,633      phase margin into 3 pF                                          55 deg min
 ota2             2,731      phase margin into 1 pF                                          55 deg min
 int1_sc          17,813     charge per clock into x1 held at VCM, input-referred            +/- 0.5 mV
-int2_sc          12,429     charge per clock into x2 held at VCM, referred to v1             +/- 2 mV
+int2_sc          12,429     charge per clock into x2 held at VCM, referred to v1, and       +/- 2 mV,
+                            a2 and a2 b2 from charges into x2                               +/- 2 %
 comp             1,204      decision time for 1 mV of overdrive                             50 ns max
 bias             2,628      settling after 1 us and 100 us VDDA ramps, and ib1              5 us max, 5 to 20 uA
-clkgen           3,126      non-overlap gap and dead time, clock through ls_up_clk          2 ns min, 20 ns max
+clkgen           3,454      non-overlap gap, dead time and top-to-bottom-plate margin,      2 ns min, 20 ns max,
+                            clock through ls_up_clk                                         1 ns min
 ls_up            730        output with VDDD at 0 V, and delay at VDDD 1.08 V               2.5 V min, 20 ns max
 ls_up_clk        730        output with VDDD at 0 V, and delay at VDDD 1.08 V               0.3 V max, 10 ns max
 ls_dn            85         delay from VDDA to VDDD levels                                  10 ns max
@@ -94,6 +96,21 @@ referred to v1 through Cs2 (benches/int2_charge.sp). An offset of the second int
 by the first integrator's DC gain, so its limit of +/- 2 mV is looser than int1_sc's. A run with 1 mV on v1 reads
 1.015 mV, so the bench sees Cs2 as 0.5004 pF.
 
+That row sees charge injection alone, so a second pair of rows measures the coefficients (benches/int2_gain.sp).
+With x2 held at VCM, the charge of a +/- 0.5 V step of v1 gives Cs2, a clock on VREFP against one on VREFN gives
+Cr2, and a 0.5 V step of v2 in phase 2 gives Ci2 with the wiring that the amplifier sees. The results are ratios
+of one unit, so the cap_cmim corner drops out, and a2 and a2 b2 must lie within 2 % of 1/2 and 1/4. The
+schematic reads 0.4972 and 0.2483 at tt, so the extraction's wiring takes about 0.6 % off each.
+
+======= ====== ====== ======= =======
+Figure  tt     ss_hot ss_cold ff_cold
+======= ====== ====== ======= =======
+a2      0.4942 0.4965 0.4973  0.4934
+a2 b2   0.2476 0.2484 0.2488  0.2467
+======= ====== ====== ======= =======
+
+(``signoff run signoff/int2_sc.toml``, on the leaf's extraction.)
+
 comp
 ----
 
@@ -102,8 +119,25 @@ D A B B A D, and the latch pairs M4 and M5, M6 and M7, the reset devices and the
 pair's axis. The NMOS gates are contacted below their row and the PMOS gates above theirs, and every source and
 drain meets one channel of Metal2 tracks between the rows. The latch nodes ap, an, on, op and the buffer outputs
 onb and opb each run between grounded Metal2 shields, with both tracks of a pair of the same length, as have d and
-db. inp and inn (v2 and VCM in the core) run on Metal2 south of the pair, and clk runs on the top track of the
-channel, across the pair from them.
+db. inp and inn (v2 and the comparator's copy of VCM in the core) run on Metal2 south of the pair, and clk runs on
+the top track of the channel, across the pair from them. The drains of each neighbouring A and B unit face each
+other across the gap between them, and the tail stripes face a dummy or each other, so ap and an have the same
+neighbours. A riser of a paired net runs on past its own track to its partner's where that lies farther from the
+row, so both nets of a pair cross the same tracks, and clk reaches west over M12 as it does over M14. The
+extraction gives the couplings below (fF, build/extracted/comp.spice); the first drawing routed the ap drain
+risers 0.92 um from the tail risers while the an risers stood together.
+
+=========================== ======= ======= ======= ======= ======= ======= =======
+Drawing                     ap-tail an-tail clk-op  clk-on  inp-inn ap-an   op-on
+=========================== ======= ======= ======= ======= ======= ======= =======
+first                       0.446   0.161   0.279   0.227   0.744   0.096   0.789
+sides routed alike          0.142   0.161   0.279   0.272   0.744   0.598   0.888
+=========================== ======= ======= ======= ======= ======= ======= =======
+
+The totals on ap and an are 10.17 and 10.18 fF and on on and op 16.34 and 16.28 fF. inp and inn carry 3.48 and
+3.15 fF and were left as drawn, because routing them alike raised their coupling to each other to 1.78 fF. The
+SR latch still couples clk to onb by 0.232 fF against 0.077 fF to opb, and db to op by 0.273 fF with no partner on
+on.
 
 The row is the decision time from the rising edge of clk to d or db crossing half VDDA, with the input 1 mV beyond
 the threshold found on the extraction by bisection (benches/comp_decision.sp). The sequencer takes d_lv up to
@@ -230,4 +264,5 @@ cells/ota1.spice, so the rebuilt extraction carries it, the Miller zero returns 
 spec:ota1_pm in signoff/dsm.toml catches it (52.9 degrees at ff_cold in ``signoff sim signoff/dsm.toml ota1_ac
 --corner ff_cold`` on a patched copy). tests/faults/int2_sc_cs2_cr2_swapped.patch joins the second unit of Cs2 to
 the bottom plate of Cr2 in both layout/int2_sc.py and cells/int2_sc.spice, so Cs2 becomes 0.25 pF and Cr2 0.5 pF
-in the extraction that the model reads, and spec:sndr in signoff/dsm.toml catches it.
+in the extraction that the model reads, and spec:sndr in signoff/dsm.toml catches it, as do spec:int2_a2 and
+spec:int2_a2b2 in signoff/int2_sc.toml at every corner (a2 0.2460 to 0.2486, a2 b2 0.4941 to 0.4991).
