@@ -73,16 +73,20 @@ def test_too_few_edges_raise():
         decisions(times, clock, d, v2, inn, VDD, VCM, 2.5 * PERIOD)
 
 
-def test_command_line_prints_figures(tmp_path, capsys):
-    times, clock, d, v2, inn = record(wrong=(5,), kick=0.01)
-    ready = np.where(times > 2 * PERIOD, 1.2, 0.0)
-    vin = VCM + 0.3 * np.sin(2 * np.pi * times / (13.3 * PERIOD))
-    columns = [clock, d, v2, inn, ready, vin]
+def command_figures(tmp_path, capsys, times, columns):
+    """Figures printed by the command on a record of p1, d, v2, inn, ready and vin."""
     np.savetxt(tmp_path / "macro.txt", np.column_stack([c for wave in columns for c in (times, wave)]))
     main([str(tmp_path / "macro.txt"), "--saved", "p1,d,v2,inn,ready,vin", "--clock", "p1", "--decision", "d",
           "--positive", "v2", "--negative", "inn", "--ready", "ready", "--input", "vin", "--vdd", "3.6",
           "--vddd", "1.2"])
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_command_line_prints_figures(tmp_path, capsys):
+    times, clock, d, v2, inn = record(wrong=(5,), kick=0.01)
+    ready = np.where(times > 2 * PERIOD, 1.2, 0.0)
+    vin = VCM + 0.3 * np.sin(2 * np.pi * times / (13.3 * PERIOD))
+    figures = command_figures(tmp_path, capsys, times, [clock, d, v2, inn, ready, vin])
     assert int(figures["decisions"]) == 37
     assert int(figures["disagree_inn"]) == 1
     assert float(figures["kick_max_mv"]) == pytest.approx(10, rel=0.02)
@@ -92,12 +96,7 @@ def test_command_line_prints_figures(tmp_path, capsys):
 def test_command_line_counts_kicked_decisions_against_vcm(tmp_path, capsys):
     times, clock, d, v2, inn = record(kick=0.05)
     ready = np.where(times > 1e-9, 1.2, 0.0)
-    columns = [clock, d, v2, inn, ready, v2]
-    np.savetxt(tmp_path / "macro.txt", np.column_stack([c for wave in columns for c in (times, wave)]))
-    main([str(tmp_path / "macro.txt"), "--saved", "p1,d,v2,inn,ready,vin", "--clock", "p1", "--decision", "d",
-          "--positive", "v2", "--negative", "inn", "--ready", "ready", "--input", "vin", "--vdd", "3.6",
-          "--vddd", "1.2"])
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    figures = command_figures(tmp_path, capsys, times, [clock, d, v2, inn, ready, v2])
     edges = np.arange(39) * PERIOD + 5e-9
     near = np.abs(np.interp(edges, times, v2) - VCM) < 0.05
     assert near.sum() >= 2

@@ -46,16 +46,11 @@ def test_finger_width_is_the_width_over_ng():
     assert cards["X1_out"][4] == pytest.approx(20.0)
 
 
-def test_header_without_a_range_fails(tmp_path):
+@pytest.mark.parametrize("header", ["* Model: PSP 103.6\n* L = (0.45 - 10)um nmos\n",
+                                    "* Valid range for model:                L = (0.13 - 10)um\n*\n"])
+def test_header_without_a_whole_range_fails(tmp_path, header):
     path = tmp_path / "parm.lib"
-    path.write_text("* Model: PSP 103.6\n* L = (0.45 - 10)um nmos\n")
-    with pytest.raises(RangeError):
-        valid_ranges(path)
-
-
-def test_header_with_length_alone_fails(tmp_path):
-    path = tmp_path / "parm.lib"
-    path.write_text("* Valid range for model:                L = (0.13 - 10)um\n*\n")
+    path.write_text(header)
     with pytest.raises(RangeError):
         valid_ranges(path)
 
