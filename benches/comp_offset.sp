@@ -26,6 +26,9 @@ vspan span 0 {span}
 vslope slope 0 {2*span/tramp}
 vperiod period 0 {period*1e9}
 
+* 0.1 fF on every node carries the latch through a decision with almost no overdrive, where one mismatch
+* sample stopped with "timestep too small" once comp was redrawn
+.option cshunt=1e-16
 .tran 1n {tramp+period} 0 5n
 .save v(span) v(slope) v(period) v(d) v(vdda) i(vsupply)
 

@@ -8,18 +8,21 @@ pd_current: whole macro held in power-down with the clock running
 .param tfall={2.5*period + 1.5n}
 .param tpark={7.5*period + 1.5n}
 
-* supplies
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+* supplies and references ramp up together from 0 V with pd high
+* The operating point of the powered-down macro at 3.6 V and 125 C rests on nodes that only leakage defines,
+* and ngspice failed to find it once comp was redrawn, so the run starts from the unpowered state instead.
+.param tramp=200n
+vdda vdda 0 pwl(0 0 {tramp} {vdd})
+vddd vddd 0 pwl(0 0 {tramp} {vddd})
 
 * references and input
-vcms vcms 0 1.5
+vcms vcms 0 pwl(0 0 {tramp} 1.5)
 rcm vcms vcm 100
-vrps vrps 0 2.25
+vrps vrps 0 pwl(0 0 {tramp} 2.25)
 rrp vrps vrefp 100
-vrns vrns 0 0.75
+vrns vrns 0 pwl(0 0 {tramp} 0.75)
 rrn vrns vrefn 100
-vins vins 0 1.5
+vins vins 0 pwl(0 0 {tramp} 1.5)
 rin vins vin 1k
 
 * clock running, pd high

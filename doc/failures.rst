@@ -444,3 +444,19 @@ enable is now a NOR of ckb, p2d, selp and seln, and the gap reads 3.62 ns (``sig
 clkgen_timing --corner ff_cold``). The same benches showed 0.73 ns from a top switch finishing its edge to a
 bottom switch starting its own. The bottom-plate delay devices went back from 1.6 to 2 um, which gives 1.20 ns
 at ff_cold and 16.98 ns of dead time at ss_hot.
+
+Stops after comp was redrawn
+----------------------------
+
+With comp's two sides routed alike, two benches of the macro's configuration stopped in the first CI run of the
+work (``bash .ci/run`` on commit cf81ea7, before this fix). pd_current found no operating point of the
+powered-down macro at ff, 3.6 V and 125 C ("Transient op failed, timestep too small", trouble with node vcm),
+with the comparator's quiet VCM in the core or without it, and ran with the comp of the first drawing. The
+merged netlists of the two drawings hold the same devices, so the operating point rests on nodes that only
+leakage defines and on the order in which ngspice meets them. The bench now ramps the supplies and references
+from 0 V in 200 ns with PD high, which is the macro's power-up order, and reads 0.0153 uA (0.0156 uA parked)
+on VDDA (``signoff sim signoff/dsm.toml pd_current --corner ff_cold --at temp=125 --at parked=0,1``). One of
+comp_offset's 30 mismatch samples (tt, sample 25) stopped with "timestep too small" on inp at 26.7 us, where the
+input ramp crosses that sample's threshold and the latch resolves almost no overdrive. 0.1 fF on every node
+(``.option cshunt=1e-16``) carried it through, and the row reads -11.99 to 11.98 mV (``signoff sim
+signoff/dsm.toml comp_offset --corner tt``).
