@@ -20,7 +20,9 @@ cells runs from VDDD (1.08 V to 1.32 V) and reaches the core through hv level sh
 ```
 
 Two delaying integrators (a1 = 1/4 with Cs1 = 1 pF and Ci1 = 4 pF, a2 = 1/2 and a2 b2 = 1/4 with Cs2 = 0.5 pF,
-Cr2 = 0.25 pF and Ci2 = 1 pF) give the noise transfer function (1 - z^-1)^2. Each integrator samples on phase 1
+Cr2 = 0.25 pF and Ci2 = 1 pF) give the noise transfer function (1 - z^-1)^2. The comparator takes its
+reference from a copy of VCM behind a 127 kOhm rppd and a 4 pF cap_cmim in the core, so the top plates'
+kick on VCM at the clock edge does not reach it. Each integrator samples on phase 1
 (CLK high) and integrates on phase 2. Both amplifiers are two-stage Miller OTAs sized by the Allen-Holberg
 procedure (doc/ota1_sizing.rst). Every analog leaf is drawn with the kit's own device cells, and every bench
 of the macro simulates their extractions (doc/layout.rst).
@@ -148,7 +150,10 @@ Longer runs outside CI, whose results the documents record:
     make timing       # 20 clocks of the macro at tt and ss_cold, points and CPU seconds a clock
     make crossings    # each block's shortest bench at the crossings of the ranges (doc/crossings.rst); the
                       # blocks and leaves alone are make crossings-blocks
-    make mutants      # the rule script's tests against changed copies of it (also part of make check)
+    make mutants      # the tests of the rule script, the finger merge, the range check and the comparator
+                      # measurement against changed copies of each (also part of make check)
+    make range        # every MOS card of the schematics and merged extractions against the model's valid
+                      # range (also part of make check)
     make sweep        # the model's SNDR over input level at tt and ss_hot (doc/datasheet.rst)
     make seq          # the sequencer's testbench and reset test alone
     make flow         # the sequencer through the stock OpenROAD flow alone (doc/flow.rst)
@@ -174,10 +179,10 @@ met or not built yet are listed in signoff/pending, which `make check` prints.
 | rtl/ | the sequencer in SystemVerilog and its constraints |
 | model/ | the real-number SystemVerilog model of the modulator and its replay of the first integrator |
 | flow/ | the sequencer's configuration and script for the stock OpenROAD flow |
-| scripts/ | synthesis, the generator of the sequencer's SPICE gate netlist, the own rule measurement, the merge of an extraction's parallel fingers, layout pictures |
+| scripts/ | synthesis, the generator of the sequencer's SPICE gate netlist, the own rule measurement, the merge of an extraction's parallel fingers, the check of device sizes against the model's valid range, layout pictures |
 | benches/ | ngspice decks, the whole-macro bench driver, the co-simulation bridges, the block runs and the model's bench, the sequencer's testbench driver |
-| measure/ | measurement code: loop gain, bitstream tone and DC, SNDR, settling, worst case |
-| tests/ | unit tests of the measurement code, the model and the scripts, the rule script's changed copies (rule_mutants.py), the sequencer's testbench (tests/seq/), planted faults (tests/faults/) |
+| measure/ | measurement code: loop gain, bitstream tone and DC, SNDR, settling, worst case, the comparator's reference and decisions in a whole-macro record |
+| tests/ | unit tests of the measurement code, the model and the scripts, their changed copies (mutants.py), the sequencer's testbench (tests/seq/), planted faults (tests/faults/) |
 | signoff/ | the sign-off configurations, the locked limits, the leaves' own limits and the pending list |
 | crossings/ | the corners at the crossings of the ranges and the configurations that add them, for `make crossings` |
 | doc/ | datasheet, model, sizing, layout, flow, crossings, design review, simulation time, power-up runs and design failures |
