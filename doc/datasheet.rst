@@ -10,8 +10,9 @@ through hv level shifters. The macro works from -40 C to 125 C.
 
 Two delaying integrators in the Boser-Wooley arrangement (a1 = 1/4, a2 = 1/2, a2 b2 = 1/4) give the noise
 transfer function (1 - z^-1)^2. Both amplifiers are two-stage Miller OTAs sized by the Allen-Holberg procedure
-(doc/ota1_sizing.rst). The first integrator's amplifier (ota1) and its capacitors and switches (int1_sc) are drawn
-with the kit's own device cells.
+(doc/ota1_sizing.rst). Every analog leaf is drawn with the kit's own device cells. The comparator takes its
+reference from a copy of VCM behind a 127 kOhm rppd and a 4 pF cap_cmim, which keeps the top plates' kick on VCM
+at the sampling edge away from the decision.
 
 Block diagram
 -------------
@@ -90,9 +91,9 @@ names another run.
      - Unit
      - Source, bench
    * - SNDR, -6 dBFS, 1 kHz, 10 kHz band
-     - 80.0
-     - 81.2
-     - 81.6
+     - 79.9
+     - 80.7
+     - 82.1
      - 78 min
      - dB
      - model with extracted block figures, model
@@ -119,15 +120,15 @@ names another run.
      - transistors, extracted, modulator
    * - DC error at +/- half scale
      -
-     - 1.28
+     - 1.01
      -
      - 5 max
      - mV
      - transistors, extracted, dsm_dc
    * - Model against transistors, peak swing of v1
-     - 0.07
-     - 0.14
-     - 0.19
+     - 0.16
+     - 0.40
+     - 0.40
      - 10 max
      - %
      - model replay against transistors, modulator
@@ -141,7 +142,7 @@ names another run.
    * - Power-down current on VDDA, 3.6 V, 125 C, ff
      -
      -
-     - 0.017
+     - 0.015
      - 2 max
      - uA
      - transistors, schematic and extracted, pd_current
@@ -153,9 +154,9 @@ names another run.
      - uA
      - transistors, pd_current
    * - Wake-up of the bias after PD falls
-     - 0.50
-     - 0.62
-     - 0.81
+     - 0.51
+     - 0.63
+     - 0.84
      - 5 max
      - us
      - transistors, extracted, modulator
@@ -174,56 +175,56 @@ names another run.
      - CLK edges
      - RTL and gate netlist, seq_bench; transistors, modulator
    * - OTA1 DC gain
-     - 84.7
+     - 84.4
+     - 85.2
      - 85.4
-     - 85.6
      - 60 min
      - dB
      - extracted, ota1_ac
    * - OTA1 unity-gain frequency, 3 pF
-     - 20.3
-     - 26.0
-     - 33.8
+     - 20.2
+     - 26.2
+     - 34.2
      - 15 min
      - MHz
      - extracted, ota1_ac
    * - OTA1 phase margin, 3 pF
-     - 63.6
-     - 66.6
-     - 69.6
+     - 63.7
+     - 66.9
+     - 69.8
      - 55 min
      - deg
      - extracted, ota1_ac
    * - OTA2 phase margin, 1 pF
      - 68.0
      - 70.7
-     - 73.2
+     - 73.3
      - 55 min
      - deg
      - extracted, ota2_ac
    * - OTA1 offset, mean +/- 3 sigma, 30 samples
-     - -3.81
+     - -4.73
      -
-     - 5.23
+     - 6.46
      - +/- 10
      - mV
      - extracted, ota1_offset at tt
    * - Comparator offset, mean +/- 3 sigma, 30 samples
-     - -11.55
+     - -11.99
      -
-     - 13.10
+     - 11.98
      - +/- 30
      - mV
      - extracted, comp_offset at tt
    * - OTA1 input noise, white floor
-     - 10.1
-     - 12.5
+     - 9.9
+     - 12.4
      - 15.8
      -
      - nV/sqrt(Hz)
      - estimate from .noise, extracted, model
    * - OTA1 input noise, flicker from 34.5 Hz to 10 kHz
-     - 9.3
+     - 9.2
      - 11.1
      - 13.8
      -
@@ -243,7 +244,7 @@ an edge. DOUT carries the decision of each clock from the following falling edge
 
     CLK    _|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_|‾|_
     PD     ‾‾‾‾‾\_______________ ... ____________________
-    bias          settles within 0.81 us
+    bias          settles within 0.84 us
     clka   _____________|‾|_|‾|_ ... _|‾|_|‾|_|‾|_|‾|_     from the 3rd rising edge
     rst    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾\_______________ on the 32nd rising edge
     READY  _____________________ ... ______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
@@ -280,20 +281,20 @@ printed by the model bench beside its budget line.
 Term, dB below the tone     tt      ss_hot  ss_cold ff_cold budget line
 =========================== ======= ======= ======= ======= ===========
 switch kT/C, 2 kT/Cs1       90.4    89.6    91.9    91.0    89.1
-OTA1 white, folded          86.5    85.2    88.1    87.7    90.1
+OTA1 white, folded          86.8    85.4    88.3    88.0    90.1
 OTA1 flicker                87.6    85.7    88.5    89.2    89.3
-SNDR (dB)                   81.2    80.0    81.4    81.6    78 min
+SNDR (dB)                   80.7    79.9    82.1    81.4    78 min
 =========================== ======= ======= ======= ======= ===========
 
 OTA1's two lines miss their budget lines at every corner, because its input noise rises above 1 MHz as the
 second stage adds and the integrator samples it over about 25 MHz, and its flicker is higher than planned. The
-SNDR row still holds with 2.0 dB to spare at ss_hot (doc/failures.rst).
+SNDR row still holds with 1.9 dB to spare at ss_hot (doc/failures.rst).
 
 .. image:: model_spectrum.png
 
 Output spectrum of the model at ss_hot, the corner of the lowest SNDR, from the bitstream of
 ``signoff sim signoff/dsm.toml model --corner ss_hot,ss_cold,ff_cold`` on the working tree that became commit cc84a43 (80.1 dB,
-before every leaf was drawn, against 80.0 dB in the final CI run): 74,240 bits, window-weighted mean removed, Hann window, 0 dBFS being the peak bin of
+before every leaf was drawn, against 79.9 dB in the final CI run): 74,240 bits, window-weighted mean removed, Hann window, 0 dBFS being the peak bin of
 a full-scale sine. Drawn by scripts/datasheet_plots.py.
 
 .. image:: sndr_level.png
@@ -327,13 +328,13 @@ extractions.
 ============ =========== ==================================================================================
 Leaf         Area (um2)  Contents
 ============ =========== ==================================================================================
-ota1         4,210       OTA1 with Cc, Rz and its bias mirror, common-centroid input pair between dummies
+ota1         4,633       OTA1 with Cc, Rz and its bias mirror, common-centroid input pair between dummies
 ota2         2,731       OTA2, the same plan at half the widths and Cc
 int1_sc      17,813      Cs1 and Ci1 as ten 0.5 pF units in a common-centroid array, switches, reset switch
 int2_sc      12,429      Cs2, Cr2 and Ci2 as seven 0.25 pF units in a symmetric row inside dummies, switches
 comp         1,204       StrongARM latch with its pair ABBA between dummies, buffers, SR latch
 bias         2,628       beta multiplier in one row of units (B B A B B), folded rppd, start-up, clamps
-clkgen       3,126       non-overlapping phase generator with its delay groups beside their drivers
+clkgen       3,454       non-overlapping phase generator with its delay groups beside their drivers
 ls_up        730         VDDD to VDDA shifter for pda and rsta, lv inverter in a VDDD well
 ls_up_clk    730         the same for the analog clock
 ls_dn        85          VDDA to VDDD shifter for the decision
@@ -372,6 +373,8 @@ Not verified
   are estimated wire loads, and the sequencer's routed layout is not placed into the macro. No DRC or LVS of
   the whole macro was run.
 - Mismatch was run on OTA1's and the comparator's offsets only (30 fixed-seed samples at tt).
+- The kit's DRC deck cannot check NW.b1 (1.8 um between wells on different nets) in the level shifters, because
+  it joins the wells through the devices' diffusion. The project's rule script measures it (2.3 um, doc/layout.rst).
 - The whole-macro runs co-simulate the sequencer's gate netlist; its transistors run in pd_current, the power-up
   runs and the sequencer's share of active power.
 - The flow's timing uses one nominal extraction for both corners, and no recovery or removal check on the

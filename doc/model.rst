@@ -102,25 +102,27 @@ every low bin, and the ideal loop over a record whose v1 changes by 0.375 V read
 Results
 -------
 
-The model bench in the final CI run (``signoff run signoff/dsm.toml`` on commit 3bd26bd), block figures from the
+The model bench in the final CI run (``signoff run signoff/dsm.toml`` on commit f050c73), block figures from the
 extractions of every leaf with parallel fingers merged. ``signoff sim signoff/dsm.toml model --corner
 CORNER`` repeats a column. Each OTA1 noise term is an estimate from ``.noise``.
 
 =========================== ======= ======= ======= ======= ===========
 Figure                      tt      ss_hot  ss_cold ff_cold budget
 =========================== ======= ======= ======= ======= ===========
-sndr_db                     81.2    80.0    81.4    81.6    78 min
+sndr_db                     80.7    79.9    82.1    81.4    78 min
 switch kT/C below the tone  90.4    89.6    91.9    91.0    89.1
-OTA1 white, folded          86.5    85.2    88.1    87.7    90.1
+OTA1 white, folded          86.8    85.4    88.3    88.0    90.1
 OTA1 flicker                87.6    85.7    88.5    89.2    89.3
-ota1_folded_nv              25.0    33.0    22.6    19.1
-ota1_white_nv (floor)       12.5    15.8    11.6    10.1
-ota1_flicker_uv             11.1    13.8    10.0    9.3
-ota1_slew_v_us              19.5    17.6    13.8    22.2
+ota1_folded_nv              24.2    32.0    21.8    18.4
+ota1_white_nv (floor)       12.4    15.8    11.4    9.9
+ota1_flicker_uv             11.1    13.8    9.9     9.2
+ota1_slew_v_us              19.5    17.5    13.9    22.3
 =========================== ======= ======= ======= ======= ===========
 
-Both OTA1 lines miss their budget lines at every corner, by up to 4.9 dB at ss_hot, and the SNDR row still
-holds with 2.0 dB to spare there. The ideal loop alone reads 84.3 dB. doc/failures.rst keeps
+Both OTA1 lines miss their budget lines at every corner, by up to 4.7 dB at ss_hot, and the SNDR row still
+holds with 1.9 dB to spare there. The folded white noise is 0.7 to 1.0 nV/rtHz lower than in the final CI run of
+commit 3bd26bd, most of it because the merged netlists now write their finger groups with m rather than ng
+(doc/simulation_time.rst), while OTA1 was also redrawn in fingers of 10 um or less. The ideal loop alone reads 84.3 dB. doc/failures.rst keeps
 the cause.
 
 Agreement with the transistors
@@ -137,13 +139,13 @@ for comparison only, ``fitted_offset_mv``, the offset that a least-squares fit o
 =========================== ======= ======= ======= ======= ===========
 Figure, final CI run        tt      ss_hot  ss_cold ff_cold limit
 =========================== ======= ======= ======= ======= ===========
-swing_error_pct             0.14    0.19    0.07    0.12    10 max
-swing1_v, transistors (V)   0.456   0.452   0.487   0.475
-effective_offset_mv         1.214   1.319   0.991   1.215
-fitted_offset_mv            1.228   1.336   1.023   1.244
+swing_error_pct             0.40    0.24    0.16    0.27    10 max
+swing1_v, transistors (V)   0.400   0.497   0.488   0.437
+effective_offset_mv         1.210   1.326   1.008   1.219
+fitted_offset_mv            1.222   1.341   1.021   1.215
 =========================== ======= ======= ======= ======= ===========
 
-The short run's offset lies within 0.04 mV of the fitted one, well inside the 0.3 mV that the replay needs over
+The short run's offset lies within 0.02 mV of the fitted one, well inside the 0.3 mV that the replay needs over
 256 clocks.
 
 Not modelled

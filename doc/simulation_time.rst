@@ -174,8 +174,9 @@ realisation of the draws.
 
 A whole-macro run starts with TMAX 5 ns and reltol=1e-4, and one that ngspice stops with "timestep too small" is
 made once more with TMAX 10 ns and reltol=2e-4, which takes another sequence of steps (doc/failures.rst). The
-bench prints ``attempts``. The timing run takes the first attempt's settings. Each bench saves only the nodes it measures (seven vectors
-for the modulator and dsm_dc).
+bench prints ``attempts``. The timing run takes the first attempt's settings. Each bench saves only the nodes it measures (twelve vectors
+for the modulator and dsm_dc, four of them the comparator's clock, inputs and decision for
+measure/comparator.py).
 
 History
 -------

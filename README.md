@@ -29,37 +29,37 @@ of the macro simulates their extractions (doc/layout.rst).
 
 ## Results
 
-Every figure below comes from the final CI run of commit 3bd26bd: `bash .ci/run` in a fresh clone with an empty
+Every figure below comes from the final CI run of commit f050c73: `bash .ci/run` in a fresh clone with an empty
 HOME, whose `make check` runs `signoff run` on signoff/dsm.toml and on each leaf's own configuration
 (signoff/NAME.toml) at the corners of each column. One figure at one corner is repeated by `signoff sim
 signoff/CONFIG.toml BENCH --corner CORNER`. Every analog leaf is simulated from its extracted layout: the leaves'
-own rows on the extraction as signoff writes it, the macro's rows on the same extraction with parallel fingers
-merged (doc/simulation_time.rst). The routes between the leaves are estimated wire loads, and the whole-macro
-runs co-simulate the sequencer's gate netlist.
+own rows on the extraction as signoff writes it, the macro's rows on the same extraction with each group of
+parallel fingers written as one finger with m = N (doc/simulation_time.rst). The routes between the leaves are
+estimated wire loads, and the whole-macro runs co-simulate the sequencer's gate netlist.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| OTA1 DC gain | 60 dB min | 85.4 | 84.7 | 85.5 | 85.6 | ota1_ac |
-| OTA1 unity-gain frequency, 3 pF | 15 MHz min | 26.0 | 20.3 | 22.1 | 33.8 | ota1_ac |
-| OTA1 phase margin, 3 pF | 55 deg min | 66.6 | 69.1 | 69.6 | 63.6 | ota1_ac |
-| OTA2 phase margin, 1 pF | 55 deg min | 70.7 | 72.9 | 73.2 | 68.0 | ota2_ac |
-| OTA1 offset, mean +/- 3 sigma of 30 samples | +/- 10 mV | -3.81 to 5.23 | | | | ota1_offset |
-| Comparator offset, mean +/- 3 sigma of 30 samples | +/- 30 mV | -11.55 to 13.10 | | | | comp_offset |
-| Bias settling after a 1 us / 100 us VDDA ramp | 5 us max | 0.18 / 0 | 0.67 / 0 | 0.17 / 0 | 0.01 / 0 | startup |
-| Bias current ib1 after the ramp | 5 to 20 uA | 10.19 | 10.96 | 7.79 | 10.51 | startup |
-| Wake-up of the bias after PD falls | 5 us max, 2 us stretch | 0.62 | 0.81 | 0.63 | 0.50 | modulator |
+| OTA1 DC gain | 60 dB min | 85.2 | 84.4 | 85.3 | 85.4 | ota1_ac |
+| OTA1 unity-gain frequency, 3 pF | 15 MHz min | 26.2 | 20.2 | 22.4 | 34.2 | ota1_ac |
+| OTA1 phase margin, 3 pF | 55 deg min | 66.9 | 69.5 | 69.8 | 63.7 | ota1_ac |
+| OTA2 phase margin, 1 pF | 55 deg min | 70.7 | 72.9 | 73.3 | 68.0 | ota2_ac |
+| OTA1 offset, mean +/- 3 sigma of 30 samples | +/- 10 mV | -4.73 to 6.46 | | | | ota1_offset |
+| Comparator offset, mean +/- 3 sigma of 30 samples | +/- 30 mV | -11.99 to 11.98 | | | | comp_offset |
+| Bias settling after a 1 us / 100 us VDDA ramp | 5 us max | 0.19 / 0 | 0.67 / 0 | 0.14 / 0 | 0 / 0 | startup |
+| Bias current ib1 after the ramp | 5 to 20 uA | 10.19 | 10.96 | 7.79 | 10.50 | startup |
+| Wake-up of the bias after PD falls | 5 us max, 2 us stretch | 0.63 | 0.84 | 0.63 | 0.51 | modulator |
 | Wake-up of OTA1 after PD falls | 5 us max, 2 us stretch | 0.98 | 0.98 | 0.98 | 0.58 | modulator |
 | Tone of a -6 dBFS 10 kHz sine | -6.3 to -5.7 dBFS | -6.02 | -6.02 | -6.02 | -6.02 | modulator |
 | Active power, both supplies | 2.0 mW max | 1.15 | | | | modulator |
-| Peak swing of v1 over 256 clocks | reported | 0.46 V | 0.45 V | 0.49 V | 0.47 V | modulator |
-| DC error at -0.5 / +0.5 of full scale | 5 mV max | 1.28 / 1.24 | | | | dsm_dc |
-| Power-down current on VDDA, 3.6 V, 125 C | 2 uA max | | | | 0.017 | pd_current |
-| The same after PD rose with CLK held high | 2 uA max | | | | 0.018 | pd_current |
+| Peak swing of v1 over 256 clocks | reported | 0.40 V | 0.50 V | 0.49 V | 0.44 V | modulator |
+| DC error at -0.5 / +0.5 of full scale | 5 mV max | 0.96 / 1.01 | | | | dsm_dc |
+| Power-down current on VDDA, 3.6 V, 125 C | 2 uA max | | | | 0.015 | pd_current |
+| The same after PD rose with CLK held high | 2 uA max | | | | 0.016 | pd_current |
 | Power-down current on VDDD, 1.32 V, 125 C | reported | | | | 1.88 | pd_current |
-| Non-overlap gap of the phases | 2 ns min | 4.84 | 7.60 | 4.59 | 3.34 | clkgen_timing |
-| Dead time of a phase | 20 ns max | 9.84 | 15.72 | 9.39 | 6.65 | clkgen_timing |
-| SNDR at -6 dBFS, model with the corner's extracted block figures | 78 dB min, 84 dB stretch | 81.2 | 80.0 | 81.4 | 81.6 | model |
-| Model against transistors, peak swing of v1 over 256 clocks | 10 % max | 0.14 | 0.19 | 0.07 | 0.12 | modulator |
+| Non-overlap gap of the phases, to the later of p2d and the selects | 2 ns min | 5.28 | 8.37 | 5.05 | 3.62 | clkgen_timing |
+| Dead time of a phase | 20 ns max | 10.63 | 16.98 | 10.03 | 7.16 | clkgen_timing |
+| SNDR at -6 dBFS, model with the corner's extracted block figures | 78 dB min, 84 dB stretch | 80.7 | 79.9 | 82.1 | 81.4 | model |
+| Model against transistors, peak swing of v1 over 256 clocks | 10 % max | 0.40 | 0.24 | 0.16 | 0.27 | modulator |
 | Sequencer testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | seq_bench |
 | Sequencer setup / hold slack, slow corner of the flow, 5 % derate | 0 ns min | 95.38 / 0.29 | | | | seq_flow |
 | Sequencer setup / hold slack, fast corner of the flow, 5 % derate | 0 ns min | 95.35 / 0.12 | | | | seq_flow |
@@ -70,55 +70,58 @@ their reasons in signoff/NAME.limits.toml):
 
 | Leaf row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| ota1: phase margin, 3 pF | 55 deg min | 66.6 | 69.2 | | 63.6 | ota1_alone_ac |
-| ota2: phase margin, 1 pF | 55 deg min | 70.7 | 72.9 | | 68.0 | ota2_alone_ac |
-| int1_sc: charge per clock into x1, input-referred | +/- 0.5 mV | 0.042 | -0.046 | 0.018 | 0.124 | int1_charge |
-| int2_sc: charge per clock into x2, referred to v1 | +/- 2 mV | 0.026 | -0.187 | -0.032 | 0.222 | int2_charge |
-| comp: decision time, 1 mV of overdrive | 50 ns max | 17.0 | 24.5 | | 12.3 | comp_decision |
-| bias: settling after a 1 us / 100 us ramp | 5 us max | 0.19 / 0 | 0.67 / 0 | 0.17 / 0 | 0 / 0 | startup |
+| ota1: phase margin, 3 pF | 55 deg min | 66.9 | 69.5 | 69.8 | 63.7 | ota1_alone_ac |
+| ota2: phase margin, 1 pF | 55 deg min | 70.7 | 72.9 | 73.3 | 68.0 | ota2_alone_ac |
+| int1_sc: charge per clock into x1, input-referred | +/- 0.5 mV | 0.047 | -0.048 | 0.017 | 0.125 | int1_charge |
+| int2_sc: charge per clock into x2, referred to v1 | +/- 2 mV | 0.030 | -0.170 | -0.046 | 0.209 | int2_charge |
+| int2_sc: a2 = Cs2/Ci2 from charges into x2 | 0.49 to 0.51 | 0.4944 | 0.4973 | 0.4962 | 0.4942 | int2_gain |
+| int2_sc: a2 b2 = Cr2/Ci2 from charges into x2 | 0.245 to 0.255 | 0.2477 | 0.2488 | 0.2482 | 0.2471 | int2_gain |
+| comp: decision time, 1 mV of overdrive | 50 ns max | 17.1 | 24.6 | 14.3 | 12.4 | comp_decision |
+| bias: settling after a 1 us / 100 us ramp | 5 us max | 0.20 / 0 | 0.67 / 0 | 0.13 / 0 | 0 / 0 | startup |
 | bias: ib1 after the ramp | 5 to 20 uA | 10.19 | 10.96 | 7.79 | 10.50 | startup |
-| clkgen: non-overlap gap / dead time | 2 ns min / 20 ns max | 4.84 / 9.45 | 7.60 / 15.10 | 4.60 / 9.02 | 3.34 / 6.36 | clkgen_alone |
-| ls_up: output with VDDD at 0 V | 2.5 V min | 3.3 | 3.0 | | 3.6 | ls_up_alone |
-| ls_up: delay at the corner's VDDD | 20 ns max | 4.05 | 6.47 | | 2.74 | ls_up_alone |
-| ls_up_clk: output with VDDD at 0 V | 0.3 V max | 0.00 | 0.00 | | 0.00 | ls_up_clk_alone |
-| ls_up_clk: delay at the corner's VDDD | 10 ns max | 2.79 | 4.63 | | 1.85 | ls_up_clk_alone |
-| ls_dn: delay at the corner's VDDD | 10 ns max | 1.30 | 2.16 | | 0.89 | ls_dn_alone |
+| clkgen: non-overlap gap / dead time | 2 ns min / 20 ns max | 5.19 / 10.20 | 8.25 / 16.31 | 4.95 / 9.61 | 3.54 / 6.87 | clkgen_alone |
+| clkgen: top-plate edge done to bottom-plate edge starting | 1 ns min | 2.15 | 3.52 | 1.95 | 1.40 | clkgen_alone |
+| ls_up: output with VDDD at 0 V | 2.5 V min | 3.3 | 3.0 | 3.0 | 3.6 | ls_up_alone |
+| ls_up: delay at the corner's VDDD | 20 ns max | 4.05 | 6.47 | 4.42 | 2.74 | ls_up_alone |
+| ls_up_clk: output with VDDD at 0 V | 0.3 V max | 0.00 | 0.00 | 0.00 | 0.00 | ls_up_clk_alone |
+| ls_up_clk: delay at the corner's VDDD | 10 ns max | 2.79 | 4.63 | 3.10 | 1.85 | ls_up_clk_alone |
+| ls_dn: delay at the corner's VDDD | 10 ns max | 1.30 | 2.16 | 2.01 | 0.89 | ls_dn_alone |
 
 | Leaf | ota1 | ota2 | int1_sc | int2_sc | comp | bias | clkgen | ls_up | ls_up_clk | ls_dn |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Area (um2), reported | 4,210 | 2,731 | 17,813 | 12,429 | 1,204 | 2,628 | 3,126 | 730 | 730 | 85 |
+| Area (um2), reported | 4,633 | 2,731 | 17,813 | 12,429 | 1,204 | 2,628 | 3,454 | 730 | 730 | 85 |
 
-The active power at tt is 1.146 mW from the co-simulated run and 0.001 mW from the sequencer's own standard
-cells (0.87 uA at 1.2 V), taken from a short transistor deck of the sequencer inside the same bench. Every
-configuration ends SIGNOFF PASS, every locked row is met at every corner it names, and signoff/pending lists no
-row. The SNDR row is held by the real-number model (doc/model.rst), whose OTA1 noise is an estimate from
-`.noise`, and the model's first integrator replayed on each modulator run's own inputs and decisions agrees
-with the transistors' peak swing within 0.19 %. The wake-up of OTA1 is measured on v1 sampled at the end of
-each phase 1, so it moves in steps of a clock (0.39 us). The datasheet (doc/datasheet.rst) collects the figures
-with their minimum, typical and maximum values, and gives the model's SNDR against input level from `make
-sweep` on commit cc84a43: 82.9 dB peak at -2 dBFS and 87.9 dB of dynamic range at tt, 81.9 dB and 86.8 dB at
-ss_hot. Every leaf passes the kit's DRC deck and LVS, and the project's own rule measurement (`make rules`)
-finds no wide-metal spacing violation on any of the ten and puts every part of an N+ area within 11.0 um of a
-substrate tie (ota1 and ota2; 1.7 to 8.4 um on the others), against the 20 um of LU.b. Each of 17 copies of the
-rule script with one threshold or geometry changed fails at least one of its tests (`make mutants`). The
+The active power at tt is 1.147 mW from the co-simulated run and 0.001 mW from the sequencer's own standard
+cells, taken from a short transistor deck of the sequencer inside the same bench. Every configuration ends
+SIGNOFF PASS, every locked row is met at every corner it names, and signoff/pending lists no row. The SNDR row
+is held by the real-number model (doc/model.rst), whose OTA1 noise is an estimate from `.noise`, and the
+model's first integrator replayed on each modulator run's own inputs and decisions agrees with the transistors'
+peak swing within 0.40 %. The wake-up of OTA1 is measured on v1 sampled at the end of each phase 1, so it moves
+in steps of a clock (0.39 us). The datasheet (doc/datasheet.rst) collects the figures with their minimum,
+typical and maximum values, and gives the model's SNDR against input level from `make sweep` on commit cc84a43:
+82.9 dB peak at -2 dBFS and 87.9 dB of dynamic range at tt, 81.9 dB and 86.8 dB at ss_hot.
+
+Every MOS device of every leaf lies inside the valid range that the kit's model states in its header (L from
+0.45 um for NMOS or 0.40 um for PMOS to 10 um, W from 0.30 to 10 um a finger), checked on the schematics and
+the merged extractions by `make range`. Every leaf passes the kit's DRC deck and LVS, and the project's own rule
+measurement (`make rules`) finds no wide-metal spacing violation on any of the ten, puts every part of an N+ area
+within 11.4 um (ota1) and 11.0 um (ota2) of a substrate tie, 1.7 to 8.4 um on the others, against the 20 um of
+LU.b, and finds the VDDD and VDDA wells of ls_up and ls_up_clk 2.3 um apart against the 1.8 um of NW.b1, a rule
+that the kit's deck cannot see in these cells (doc/layout.rst). Each of 70 copies of the rule script, the finger
+merge, the range check and the comparator measurement with one threshold, geometry or rule changed fails at
+least one of its tests, and none is missed (`make mutants`: 46 of 46, 12 of 12, 6 of 6 and 6 of 6). The
 planted faults (OTA1's compensation capacitor past its nulling resistor, in layout and schematic, caught at
 52.9 degrees at ff_cold; a crossed gate connection in OTA1's input pair, caught by LVS; a phase branch under
 int1_sc's top plate; the second unit of Cs2 joined to Cr2 in int2_sc's layout and schematic, which takes the
-model to 68.4 to 69.0 dB; and a reset count in the sequencer that ends one edge early) are caught. The
-crossings of the ranges are recorded in doc/crossings.rst and the power-up runs in doc/power_up.rst.
+model to 68.6 to 68.8 dB and int2_sc's a2 and a2 b2 outside their rows; and a reset count in the sequencer that ends
+one edge early) are caught. The crossings of the ranges are recorded in doc/crossings.rst and the power-up runs
+in doc/power_up.rst.
 
-The CI run took 22.9 minutes on this machine of eight cores and 135 minutes of CPU (user 7,997 s and system
-103 s of the whole `.ci/run`), so a machine of two cores needs about 68 minutes. The four modulator runs take
-most of it (1,096 to 1,185 s of CPU each in ngspice at TMAX 5 ns and reltol=1e-4, each in one attempt, and 61 to
-63 s more for the effective-offset run of the agreement figure). The leaves' configurations run beside the
-macro's on two cores and end before it.
-
-Four CI runs came before it in this work. That of commit 2d8e185, whose whole-macro runs started at TMAX 10 ns
-and reltol=2e-4, passed in 38.1 minutes and 144 minutes of CPU, because its modulator run at tt stopped at
-111.6 us and was made again, as was dsm_dc at -0.5 of full scale. That of commit 2c2e82c gave the same figures as
-the final run in 26.1 minutes and 156 minutes of CPU. That of commit c397618 failed, because one fault's drawing
-lost the kit's PCell modules to another KLayout started beside it (doc/failures.rst). That of commit 8f6e5cd
-gave the same figures in 22.0 minutes and 130 minutes of CPU.
+The CI run took 22.9 minutes on this machine of eight cores and 148 minutes of CPU (user 8,716 s and system
+151 s of the whole `.ci/run`), so a machine of two cores needs about 74 minutes. The four modulator runs take
+most of it (1,080 to 1,164 s of CPU each in ngspice at TMAX 5 ns and reltol=1e-4, each in one attempt, and 67 to
+71 s more for the effective-offset run of the agreement figure). The leaves' configurations, the unit tests, the
+rule checks and the changed copies run beside the macro's configuration on two cores and end before it.
 
 ## Macro ports
 
