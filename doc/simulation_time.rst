@@ -88,16 +88,18 @@ tt         443                 2.89                TSTEP 1 ns, TMAX 10 ns, gear,
 ss_cold    447                 3.02                the same
 ========== =================== =================== ============================================
 
-In the final CI run (``bash .ci/run`` on commit 3bd26bd, eight cores, the macro's configuration on six and the
-leaves' configurations beside it on two) a modulator run of 321.5 clocks on the merged extractions took 1,096
-to 1,185 s of CPU in ngspice at TMAX 5 ns and reltol=1e-4 (3.4 to 3.7 s a clock, the power-down clocks
-included), each in one attempt, the sequencer's transistor deck at tt 70 s more, and the effective-offset run of
-the agreement figure 61 to 63 s. The bench minutes are 60 for the modulator and for dsm_dc, which leaves room
-for a second attempt and for the slower cores of a smaller machine. The model bench takes about 25 s of CPU a
-corner, the sequencer's testbench 3 s and its flow about 1 minute. The whole CI run took 22.9 minutes of wall
-time and 135 minutes of CPU (user 7,997 s and system 103 s of ``.ci/run``), so a machine of two cores needs
-about 68 minutes. The runs of commits 8f6e5cd and 2c2e82c gave the same figures in 22.0 and 26.1 minutes and
-130 and 156 minutes of CPU (their modulator runs 1,033 to 1,134 s and 1,243 to 1,353 s), which shows how far the CPU of one run moves from one CI run to the next.
+In the final CI run (``bash .ci/run`` on commit f050c73, eight cores, the macro's configuration on six and the
+leaves' configurations, unit tests, rule checks and changed copies beside it on two) a modulator run of 321.5
+clocks on the merged extractions took 1,160 to 1,262 s of CPU in ngspice at TMAX 5 ns and reltol=1e-4 (3.6 to
+3.9 s a clock, the power-down clocks included), each in one attempt, the sequencer's transistor deck at tt 67 s
+more, and the effective-offset run of the agreement figure 67 to 73 s. The bench minutes are 60 for the
+modulator and for dsm_dc, which leaves room for a second attempt and for the slower cores of a smaller machine.
+The whole CI run took 24.3 minutes of wall time and 158 minutes of CPU (user 9,327 s and system 166 s of
+``.ci/run``), so a machine of two cores needs about 79 minutes. The run of commit 8b0b2a0 gave the same figures
+in 22.9 minutes and 148 minutes of CPU (its modulator runs 1,080 to 1,164 s), which shows how far the CPU of one
+run moves from one CI run to the next. The final run of commit 3bd26bd, before the devices were brought inside
+the model's range, took 22.9 minutes and 135 minutes of CPU (modulator runs 1,096 to 1,185 s), and the runs of
+commits 8f6e5cd and 2c2e82c 22.0 and 26.1 minutes and 130 and 156 minutes of CPU.
 
 The CI run of commit 2d8e185 before it started the whole-macro runs at TMAX 10 ns and reltol=2e-4. Its modulator
 runs took 905 to 989 s where they ran through, but the one at tt stopped at 111.6 us and took 2,027 s with its

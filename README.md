@@ -117,11 +117,14 @@ model to 68.6 to 68.8 dB and int2_sc's a2 and a2 b2 outside their rows; and a re
 one edge early) are caught. The crossings of the ranges are recorded in doc/crossings.rst and the power-up runs
 in doc/power_up.rst.
 
-The CI run took 22.9 minutes on this machine of eight cores and 148 minutes of CPU (user 8,716 s and system
-151 s of the whole `.ci/run`), so a machine of two cores needs about 74 minutes. The four modulator runs take
-most of it (1,080 to 1,164 s of CPU each in ngspice at TMAX 5 ns and reltol=1e-4, each in one attempt, and 67 to
-71 s more for the effective-offset run of the agreement figure). The leaves' configurations, the unit tests, the
-rule checks and the changed copies run beside the macro's configuration on two cores and end before it.
+The CI run took 24.3 minutes on this machine of eight cores and 158 minutes of CPU (user 9,327 s and system
+166 s of the whole `.ci/run`), so a machine of two cores needs about 79 minutes. The four modulator runs take
+most of it (1,160 to 1,262 s of CPU each in ngspice at TMAX 5 ns and reltol=1e-4, each in one attempt, and 67 to
+73 s more for the effective-offset run of the agreement figure). The leaves' configurations, the unit tests, the
+rule checks and the changed copies run beside the macro's configuration on two cores and end before it. The CI
+run of commit 8b0b2a0 before it, which lacked only ota1's ss_cold corner, gave the same figures in 22.9 minutes
+and 148 minutes of CPU, and the one of commit cf81ea7 before that failed, because pd_current found no operating
+point and one comp_offset sample stopped once comp was redrawn (doc/failures.rst).
 
 ## Macro ports
 
